@@ -9,6 +9,8 @@ CELLS := azul_bias azul_ladder azul_comparator azul_comparator_droop \
          azul_driver azul_switch_hi azul_switch_lo azul_cout
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONTROLLER := $(BUILD)/spice/azul_controller.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all env netlist synth array sim plot test signoff clean
 
@@ -22,6 +24,34 @@ netlist: env $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	@tclsh scripts/netlist.tcl $(BUILD)/xschem $<
+
+# Controller through Yosys to the kit's transistor netlists
+synth: env $(CONTROLLER)
+
+$(CONTROLLER): rtl/azul_controller.sv scripts/synth.tcl scripts/controller_spice.tcl
+	@mkdir -p $(BUILD)/synth $(BUILD)/spice
+	@echo "synth: azul_controller"
+	@yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth.tcl
+	@grep -E "cells$$" $(BUILD)/synth/stat.txt | head -1
+	@tclsh scripts/controller_spice.tcl $(BUILD)/synth/azul_controller.json $@
+
+# Switch array, written out unit by unit
+array: spice/azul_array.spice
+
+spice/azul_array.spice: scripts/array.tcl
+	@tclsh scripts/array.tcl $@
+
+# Main run: the whole regulator at tt, plotted to a PNG
+sim plot: all
+	@tclsh scripts/main_run.tcl bench/function.sp $(BUILD)/main
+
+# Own tests
+test: all
+	@tclsh tests/run.tcl
+
+# Sign-off, every configuration
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -14,49 +14,56 @@ module azul_controller (
 );
 
     localparam int PULSE_CELLS = 15;
-    localparam int DROOP_HOLD_CELLS = 15;
 
     logic rst_n;
     assign rst_n = en & ready;
 
-    // Integral code, droop step and above-tick exponent
+    // Integral code, droop step in units of eight, above-tick step
     logic [6:0] code;
     logic [3:0] step8;
-    logic [2:0] above_exp;
+    logic [4:0] tick_step;
+    logic [3:0] burst_left;
     logic       bank;
 
-    // Event pulse and captured requests
-    logic pulse, pulse_start;
-    logic cap_below, cap_above, cap_droop, cap_tick_below, cap_tick_above, cap_range, cap_droop_level;
+    // Event pulse and the request that it serves
+    logic pulse;
+    logic serve_range, serve_droop, serve_below, serve_tick_below;
+    logic serve_above, serve_tick_above, serve_burst, serve_release, droop_level;
 
-    // Requests, one flop each so that no edge is merged into another
-    logic req_below, req_above, req_droop, req_tick_below, req_tick_above;
-    logic clr_below, clr_above, clr_droop, clr_tick_below, clr_tick_above;
+    // Requests, one flop each, cleared in reset or while the pulse serves them
+    logic req_below, req_above, req_droop, req_tick_below, req_tick_above, req_release;
+    logic clr_below, clr_above, clr_droop, clr_tick_below, clr_tick_above, clr_release, clr_real_event;
 
-    assign clr_below      = ~rst_n | (pulse & cap_below);
-    assign clr_above      = ~rst_n | (pulse & cap_above);
-    assign clr_droop      = ~rst_n | (pulse & cap_droop);
-    assign clr_tick_below = ~rst_n | (pulse & cap_tick_below);
-    assign clr_tick_above = ~rst_n | (pulse & cap_tick_above);
+    assign clr_below      = ~rst_n | (pulse & serve_below);
+    assign clr_above      = ~rst_n | (pulse & serve_above);
+    assign clr_droop      = ~rst_n | (pulse & serve_droop);
+    assign clr_tick_below = ~rst_n | (pulse & serve_tick_below);
+    assign clr_tick_above = ~rst_n | (pulse & serve_tick_above);
+    assign clr_release    = ~rst_n | (pulse & serve_release);
 
     always_ff @(posedge below or posedge clr_below)
         if (clr_below) req_below <= 1'b0;
-        else           req_below <= 1'b1;
+        else                  req_below <= 1'b1;
 
     always_ff @(posedge droop or posedge clr_droop)
         if (clr_droop) req_droop <= 1'b0;
-        else           req_droop <= 1'b1;
+        else                  req_droop <= 1'b1;
 
-    // Mask above while droop is high and for one pulse time after it falls.
-    // The release overshoot then never counts against the droop edge, and an
-    // output still above the window when the mask ends raises a request.
-    logic droop_late, above_seen;
-    azul_delay_line #(.CELLS(DROOP_HOLD_CELLS)) droop_hold (.in(droop), .out(droop_late));
-    assign above_seen = above & ~droop & ~droop_late;
+    // Mask above from droop until the event pulse that the droop release
+    // starts has ended. The release overshoot then never counts against the
+    // droop edge, and an output still above the window when the mask ends
+    // raises a request. The release request is set on the rising droop edge,
+    // so the mask has no gap when droop falls.
+    logic above_seen;
+    assign above_seen = above & ~droop & ~req_release & ~(pulse & serve_release);
+
+    always_ff @(posedge droop or posedge clr_release)
+        if (clr_release) req_release <= 1'b0;
+        else                    req_release <= 1'b1;
 
     always_ff @(posedge above_seen or posedge clr_above)
         if (clr_above) req_above <= 1'b0;
-        else           req_above <= 1'b1;
+        else                  req_above <= 1'b1;
 
     // Synchronise RANGE, loaded from the pin while in reset
     logic range_meta, range_sync;
@@ -66,10 +73,11 @@ module azul_controller (
     // Watchdog on CLK
     logic below_meta, below_sync, above_meta, above_sync;
     logic [2:0] quiet;
-    logic real_event, quiet_clear;
+    logic real_event, burst_active;
 
-    assign real_event  = pulse & (cap_below | cap_above | cap_droop);
-    assign quiet_clear = ~rst_n | real_event;
+    assign real_event     = pulse & (serve_below | serve_above | serve_droop);
+    assign clr_real_event = ~rst_n | real_event;
+    assign burst_active = |burst_left;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -85,108 +93,108 @@ module azul_controller (
         end
 
     // Count whole CLK cycles since the last comparator event
-    always_ff @(posedge clk or posedge quiet_clear)
-        if (quiet_clear)       quiet <= 3'd0;
+    always_ff @(posedge clk or posedge clr_real_event)
+        if (clr_real_event)     quiet <= 3'd0;
         else if (quiet != 3'd4) quiet <= quiet + 3'd1;
 
     // Tick below after one quiet cycle, above after four
     always_ff @(posedge clk or posedge clr_tick_below)
-        if (clr_tick_below)                       req_tick_below <= 1'b0;
-        else if (below_sync && quiet != 3'd0)     req_tick_below <= 1'b1;
+        if (clr_tick_below)            req_tick_below <= 1'b0;
+        else if (below_sync && quiet != 3'd0) req_tick_below <= 1'b1;
 
     always_ff @(posedge clk or posedge clr_tick_above)
-        if (clr_tick_above)                       req_tick_above <= 1'b0;
-        else if (above_sync && quiet == 3'd4)     req_tick_above <= 1'b1;
+        if (clr_tick_above)                             req_tick_above <= 1'b0;
+        else if (above_sync && quiet == 3'd4 && !burst_active) req_tick_above <= 1'b1;
 
-    // Event pulse: a ring of kit delay cells, high and low for one line delay
-    logic pending, range_change;
+    // Serve one request a pulse: rescale, then raises, then lowers
+    logic range_change, raise_req, lower_req, pending;
     assign range_change = range_sync ^ bank;
-    assign pending = req_below | req_above | req_droop | req_tick_below | req_tick_above | range_change;
-    assign pulse_start = pending & ~pulse;
-    azul_delay_line #(.CELLS(PULSE_CELLS)) pulse_line (.in(pulse_start), .out(pulse));
+    assign raise_req    = req_droop | req_below | req_tick_below;
+    assign lower_req    = req_above | req_tick_above | burst_active;
+    assign pending      = range_change | raise_req | lower_req | (req_release & ~droop);
+
+    // Event pulse: a ring of kit delay cells, high and low for one line delay.
+    // Reset holds the ring still, so it never starts from an unknown state.
+    azul_delay_line #(.CELLS(PULSE_CELLS)) pulse_line (.in(rst_n & pending & ~pulse), .out(pulse));
 
     // Capture on the rising edge
     always_ff @(posedge pulse or negedge rst_n)
         if (!rst_n) begin
-            cap_below       <= 1'b0;
-            cap_above       <= 1'b0;
-            cap_droop       <= 1'b0;
-            cap_tick_below  <= 1'b0;
-            cap_tick_above  <= 1'b0;
-            cap_range       <= 1'b0;
-            cap_droop_level <= 1'b0;
+            serve_range      <= 1'b0;
+            serve_droop      <= 1'b0;
+            serve_below      <= 1'b0;
+            serve_tick_below <= 1'b0;
+            serve_above      <= 1'b0;
+            serve_tick_above <= 1'b0;
+            serve_burst      <= 1'b0;
+            serve_release    <= 1'b0;
+            droop_level      <= 1'b0;
         end else begin
-            cap_below       <= req_below;
-            cap_above       <= req_above;
-            cap_droop       <= req_droop;
-            cap_tick_below  <= req_tick_below;
-            cap_tick_above  <= req_tick_above;
-            cap_range       <= range_change;
-            cap_droop_level <= droop;
+            serve_range      <= range_change;
+            serve_droop      <= !range_change && req_droop;
+            serve_below      <= !range_change && !req_droop && req_below;
+            serve_tick_below <= !range_change && !req_droop && !req_below && req_tick_below;
+            serve_above      <= !range_change && !raise_req && req_above;
+            serve_tick_above <= !range_change && !raise_req && !req_above && req_tick_above;
+            serve_burst      <= !range_change && !raise_req && !req_above && !req_tick_above && burst_active;
+            serve_release    <= !range_change && !raise_req && !lower_req && req_release && !droop;
+            droop_level      <= droop;
         end
 
-    // Form the next code from the captured requests
-    logic [1:0] raise;
-    logic [4:0] lower;
-    logic [7:0] sum;
-    logic [6:0] summed, rescaled, code_next;
+    // Step direction: the request in flight, else the one to be served next
+    logic serve_raise, serve_lower, step_up, step_down;
+    assign serve_raise = serve_droop | serve_below | serve_tick_below;
+    assign serve_lower = serve_above | serve_tick_above | serve_burst;
+    assign step_up     = pulse ? serve_raise : !range_change && raise_req;
+    assign step_down   = pulse ? serve_lower : !range_change && !raise_req && lower_req;
 
-    assign raise = {1'b0, cap_below} + {1'b0, cap_droop} + {1'b0, cap_tick_below};
-    assign lower = (cap_above ? 5'd1 : 5'd0) + (cap_tick_above ? 5'd1 << above_exp : 5'd0);
-    assign sum   = {1'b0, code} + {6'd0, raise} - {3'd0, lower};
-
-    always_comb begin
-        if (sum[7])           summed = 7'd0;
-        else if (sum > 8'd64) summed = 7'd64;
-        else                  summed = sum[6:0];
-    end
+    // Form I + 1 and I - 1 ahead, saturating at 64 and 0
+    logic [6:0] code_up, code_down, shown, rescaled, code_next;
+    assign code_up   = code[6] ? code : code + 7'd1;
+    assign code_down = (code == 7'd0) ? code : code - 7'd1;
+    assign shown     = step_up ? code_up : step_down ? code_down : code;
 
     // Rescale on a bank change: eight low units per high unit
-    always_comb begin
-        if (bank)                 rescaled = (summed > 7'd8) ? 7'd64 : {summed[3:0], 3'b000};
-        else                      rescaled = {3'b000, summed[6:3]} + {6'd0, |summed[2:0]};
-    end
-    assign code_next = cap_range ? rescaled : summed;
+    assign rescaled  = bank ? ((code > 7'd7) ? 7'd64 : {code[3:0], 3'b000})
+                            : {3'b000, code[6:3]} + {6'd0, |code[2:0]};
+    assign code_next = serve_range ? rescaled : serve_raise ? code_up : serve_lower ? code_down : code;
 
     // Commit on the falling edge
     logic window_event;
-    assign window_event = cap_below | cap_above | cap_tick_below | cap_tick_above | cap_range;
+    assign window_event = serve_range | serve_below | serve_tick_below | serve_lower;
 
     always_ff @(negedge pulse or negedge rst_n)
         if (!rst_n) begin
-            code      <= 7'd0;
-            step8     <= 4'd1;
-            above_exp <= 3'd0;
+            code       <= 7'd0;
+            step8      <= 4'd1;
+            tick_step  <= 5'd1;
+            burst_left <= 4'd0;
         end else begin
             code <= code_next;
 
-            if (cap_droop_level) begin
-                if (cap_tick_below) step8 <= (step8 > 4'd4) ? 4'd8 : {step8[2:0], 1'b0};
+            // Double the droop step on a tick during droop, else follow I + 1
+            if (droop_level) begin
+                if (serve_tick_below) step8 <= step8[3] ? 4'd8 : {step8[2:0], 1'b0};
             end else if (window_event) begin
                 step8 <= (code_next > 7'd7) ? 4'd8 : code_next[3:0] + 4'd1;
             end
 
-            if (cap_below | cap_above | cap_droop) above_exp <= 3'd0;
-            else if (cap_tick_above && above_exp != 3'd4) above_exp <= above_exp + 3'd1;
+            // Consecutive above ticks remove 1, 2, 4, 8 and 16 units, one a pulse
+            if (serve_droop | serve_below | serve_above) begin
+                tick_step  <= 5'd1;
+                burst_left <= 4'd0;
+            end else if (serve_tick_above) begin
+                tick_step  <= tick_step[4] ? tick_step : {tick_step[3:0], 1'b0};
+                burst_left <= {|tick_step[4], |tick_step[4:3], |tick_step[4:2], |tick_step[4:1]};
+            end else if (serve_burst) begin
+                burst_left <= burst_left - 4'd1;
+            end
         end
 
     // Bank select, loaded from the pin while in reset
-    azul_load_flop bank_flop (.clk(~pulse), .d(cap_range ? ~bank : bank), .load(~rst_n), .value(range_hi), .q(bank));
+    azul_load_flop bank_flop (.clk(~pulse), .d(bank ^ serve_range), .load(~rst_n), .value(range_hi), .q(bank));
     assign sel_hi = bank;
     assign sel_lo = ~bank;
-
-    // Show a pending window step at once; the pulse only commits it
-    logic raise_pending, lower_pending;
-    logic [6:0] shown;
-
-    assign raise_pending = req_below | req_droop | req_tick_below | (pulse & (cap_below | cap_droop | cap_tick_below));
-    assign lower_pending = req_above | req_tick_above | (pulse & (cap_above | cap_tick_above));
-
-    always_comb begin
-        if (raise_pending && !lower_pending)      shown = (code == 7'd64) ? 7'd64 : code + 7'd1;
-        else if (lower_pending && !raise_pending) shown = (code == 7'd0) ? 7'd0 : code - 7'd1;
-        else                                      shown = code;
-    end
 
     // Decode rows of eight; a droop fills whole rows up to the step
     logic [3:0] row;

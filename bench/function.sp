@@ -1,0 +1,53 @@
+Whole regulator, high range, wake-up then 2 mA
+
+.include spice/azul_rail.spice
+.include spice/azul_array.spice
+.include build/spice/azul_controller.spice
+
+* Feed the supply and the reference
+Vvin vin_src 0 {vdd}
+Rvin vin_src vin 0.1
+Vref vref_src 0 0.7
+Rref vref_src vref 1k
+
+* Drive EN, RANGE and the 10 MHz watchdog clock
+Ven en_src 0 PWL(0 0 20n 0 21n {vdd})
+Ren en_src en 1k
+Vrange range_src 0 {vdd}
+Rrange range_src range 1k
+Vclk clk_src 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+Rclk clk_src clk 1k
+
+* Load 2 mA from the start, so the output starts at 0 V
+Iload vout 0 PWL(0 0 10n 2m)
+
+xrail vin 0 vout vref en range clk azul_rail
+
+.control
+set num_threads=1
+save v(vout)
+tran 1n 3u 0 5n
+
+* Mark every measure as missing until it succeeds
+let vout_mean = -1e99
+let vout_max = -1e99
+let vout_min = -1e99
+
+* Measure the last microsecond
+meas tran vout_mean avg v(vout) from=2u to=3u
+meas tran vout_max max v(vout) from=2u to=3u
+meas tran vout_min min v(vout) from=2u to=3u
+
+* Print figures
+if vout_mean > -1e30
+  let vout_v = vout_mean
+  echo "vout_v = $&vout_v"
+end
+if vout_max > -1e30
+  if vout_min > -1e30
+    let ripple_mv = (vout_max - vout_min)*1e3
+    echo "ripple_mv = $&ripple_mv"
+  end
+end
+rusage cputime
+.endc

@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# Whole regulator at tt, plotted
+
+# Usage: main_run.tcl BENCH OUTDIR
+lassign $argv bench outdir
+file mkdir $outdir
+set kit [file join $::env(PDK_ROOT) sky130A]
+
+# Take the stimulus of the bench and drop its title and control block
+set in [open $bench]
+set lines [split [read $in] \n]
+close $in
+set body {}
+foreach line [lrange $lines 1 end] {
+    if {[string match .control* $line]} break
+    lappend body $line
+}
+
+# Save the output, the code and the load
+set units {}
+for {set i 0} {$i < 64} {incr i} {
+    lappend units "v(xrail.unit_on$i)"
+}
+set code "([join $units +])/1.8"
+
+set deck [list "azul-rail main run at tt" \
+    ".lib $kit/libs.tech/combined/sky130.lib.spice tt" \
+    ".include $kit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+    ".param vdd=1.8" \
+    ".temp 27" \
+    ".options method=gear klu bypass=1"]
+foreach cell [glob build/xschem/*.spice] {
+    lappend deck ".include [file normalize $cell]"
+}
+foreach line $body {
+    if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+        set line ".include [file normalize $path]"
+    }
+    lappend deck $line
+}
+lappend deck ".control" "set num_threads=1" \
+    "save v(vout) @iload\[current\] [join $units]" \
+    "tran 1n 3u 0 5n" \
+    "let code = $code" \
+    "let load_ma = @iload\[current\]*1e3" \
+    "set wr_singlescale" \
+    "wrdata [file normalize $outdir]/main_run.txt v(vout) code load_ma" \
+    ".endc" ".end"
+
+set out [open $outdir/main_run.sp w]
+puts $out [join $deck \n]
+close $out
+
+# Run ngspice, then plot
+puts "main run: simulating the whole regulator at tt (several CPU-minutes)"
+exec ngspice -b $outdir/main_run.sp > $outdir/main_run.log 2>@ stderr
+if {![file exists $outdir/main_run.txt]} {
+    puts stderr "error: ngspice wrote no waveforms, see $outdir/main_run.log"
+    exit 1
+}
+
+set plot [open $outdir/main_run.gp w]
+puts $plot "set terminal pngcairo size 900,700 font ',10'
+set output '$outdir/main_run.png'
+set multiplot layout 3,1
+set xlabel 'time (us)'
+set grid
+set ylabel 'VOUT (V)'
+plot '$outdir/main_run.txt' using (\$1*1e6):2 with lines notitle
+set ylabel 'code (units)'
+plot '$outdir/main_run.txt' using (\$1*1e6):3 with steps notitle
+set ylabel 'load (mA)'
+plot '$outdir/main_run.txt' using (\$1*1e6):4 with lines notitle
+unset multiplot"
+close $plot
+exec gnuplot $outdir/main_run.gp
+puts "main run: plot written to $outdir/main_run.png"

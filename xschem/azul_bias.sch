@@ -1,0 +1,329 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias reference} 0 -300 0 0 0.5 0.5 {}
+C {iopin.sym} -600 -200 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -600 -160 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -600 -120 0 0 {name=p3 lab=EN}
+C {opin.sym} -600 -80 0 0 {name=p4 lab=NB}
+C {opin.sym} -600 -40 0 0 {name=p5 lab=PB}
+C {opin.sym} -600 0 0 0 {name=p6 lab=READY}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=DRIVE}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=PCORE}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VIN}
+T {core mirror, matched to MP2} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP2 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=VIN}
+C {lab_pin.sym} 520 30 0 1 {name=l6 lab=PCORE}
+C {lab_pin.sym} 480 0 0 0 {name=l7 lab=PCORE}
+C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VIN}
+T {core mirror diode} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=DRIVE}
+C {lab_pin.sym} 1020 30 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 980 0 0 0 {name=l11 lab=NCORE}
+C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=VSS}
+T {weak inversion at 0.4 uA} 1060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN2 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=PCORE}
+C {lab_pin.sym} 1520 30 0 1 {name=l14 lab=DEGEN}
+C {lab_pin.sym} 1480 0 0 0 {name=l15 lab=NCORE}
+C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=VSS}
+T {eight times MN1, so R1 sees n Vt ln 8} 1560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R1 W=1 L=560 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 -30 0 1 {name=l17 lab=DEGEN}
+C {lab_pin.sym} 2000 30 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 1980 0 0 0 {name=l19 lab=VSS}
+T {PTAT share of IT, 0.4 uA} 2040 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MN7 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2520 -30 0 1 {name=l20 lab=PVGS}
+C {lab_pin.sym} 2520 30 0 1 {name=l21 lab=NCORE}
+C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=DRIVE}
+C {lab_pin.sym} 2520 0 0 1 {name=l23 lab=VSS}
+T {follower holds NCORE at the VGS of MN1} 2560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R2 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 270 0 1 {name=l24 lab=NCORE}
+C {lab_pin.sym} 0 330 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} -20 300 0 0 {name=l26 lab=VSS}
+T {narrow, to keep NCORE light. VGS/R2 falls with temperature and cancels the PTAT slope} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CDRIVE model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 270 0 1 {name=l27 lab=DRIVE}
+C {lab_pin.sym} 500 330 0 1 {name=l28 lab=VSS}
+T {dominant pole of the follower loop, kept well below gm7 over the NCORE load} 540 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MP7 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 270 0 1 {name=l29 lab=VIN}
+C {lab_pin.sym} 1020 330 0 1 {name=l30 lab=PVGS}
+C {lab_pin.sym} 980 300 0 0 {name=l31 lab=PVGS}
+C {lab_pin.sym} 1020 300 0 1 {name=l32 lab=VIN}
+T {VGS/R2 diode} 1060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MP3 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 270 0 1 {name=l33 lab=VIN}
+C {lab_pin.sym} 1520 330 0 1 {name=l34 lab=NB}
+C {lab_pin.sym} 1480 300 0 0 {name=l35 lab=PCORE}
+C {lab_pin.sym} 1520 300 0 1 {name=l36 lab=VIN}
+T {PTAT share of IT} 1560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP8 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 270 0 1 {name=l37 lab=VIN}
+C {lab_pin.sym} 2020 330 0 1 {name=l38 lab=NB}
+C {lab_pin.sym} 1980 300 0 0 {name=l39 lab=PVGS}
+C {lab_pin.sym} 2020 300 0 1 {name=l40 lab=VIN}
+T {VGS/R2 share of IT} 2060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN3 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2520 270 0 1 {name=l41 lab=NB}
+C {lab_pin.sym} 2520 330 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 2480 300 0 0 {name=l43 lab=NB}
+C {lab_pin.sym} 2520 300 0 1 {name=l44 lab=VSS}
+T {NB unit W=1 L=1 carries 1 uA} 2560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 570 0 1 {name=l45 lab=PB}
+C {lab_pin.sym} 20 630 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} -20 600 0 0 {name=l47 lab=NB}
+C {lab_pin.sym} 20 600 0 1 {name=l48 lab=VSS}
+T {NB unit, the same device as the ladder sink} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MP4 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 520 570 0 1 {name=l49 lab=VIN}
+C {lab_pin.sym} 520 630 0 1 {name=l50 lab=PB}
+C {lab_pin.sym} 480 600 0 0 {name=l51 lab=PB}
+C {lab_pin.sym} 520 600 0 1 {name=l52 lab=VIN}
+T {PB unit W=2 L=1 sources 1 uA, the same device as the ladder source} 560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MP5 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 570 0 1 {name=l53 lab=VIN}
+C {lab_pin.sym} 1020 630 0 1 {name=l54 lab=SENSE}
+C {lab_pin.sym} 980 600 0 0 {name=l55 lab=PB}
+C {lab_pin.sym} 1020 600 0 1 {name=l56 lab=VIN}
+T {one PB unit against half an NB unit} 1060 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MN5A L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 570 0 1 {name=l57 lab=SENSE}
+C {lab_pin.sym} 1520 630 0 1 {name=l58 lab=NSENSE}
+C {lab_pin.sym} 1480 600 0 0 {name=l59 lab=NB}
+C {lab_pin.sym} 1520 600 0 1 {name=l60 lab=VSS}
+T {two NB units in series, half of IT} 1560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MN5B L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 570 0 1 {name=l61 lab=NSENSE}
+C {lab_pin.sym} 2020 630 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 1980 600 0 0 {name=l63 lab=NB}
+C {lab_pin.sym} 2020 600 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 600 0 0 {name=MP6 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2520 570 0 1 {name=l65 lab=VIN}
+C {lab_pin.sym} 2520 630 0 1 {name=l66 lab=READYB}
+C {lab_pin.sym} 2480 600 0 0 {name=l67 lab=SENSE}
+C {lab_pin.sym} 2520 600 0 1 {name=l68 lab=VIN}
+T {long devices bound crowbar while SENSE moves} 2560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN6 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 870 0 1 {name=l69 lab=READYB}
+C {lab_pin.sym} 20 930 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} -20 900 0 0 {name=l71 lab=SENSE}
+C {lab_pin.sym} 20 900 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=MP10 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 520 870 0 1 {name=l73 lab=VIN}
+C {lab_pin.sym} 520 930 0 1 {name=l74 lab=READY}
+C {lab_pin.sym} 480 900 0 0 {name=l75 lab=READYB}
+C {lab_pin.sym} 520 900 0 1 {name=l76 lab=VIN}
+T {drives the controller reset} 560 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 870 0 1 {name=l77 lab=READY}
+C {lab_pin.sym} 1020 930 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 980 900 0 0 {name=l79 lab=READYB}
+C {lab_pin.sym} 1020 900 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=MP15 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 870 0 1 {name=l81 lab=VIN}
+C {lab_pin.sym} 1520 930 0 1 {name=l82 lab=PULL}
+C {lab_pin.sym} 1480 900 0 0 {name=l83 lab=ENB}
+C {lab_pin.sym} 1520 900 0 1 {name=l84 lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MP9 L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 870 0 1 {name=l85 lab=PULL}
+C {lab_pin.sym} 2020 930 0 1 {name=l86 lab=KICK}
+C {lab_pin.sym} 1980 900 0 0 {name=l87 lab=DRIVE}
+C {lab_pin.sym} 2020 900 0 1 {name=l88 lab=VIN}
+T {on while DRIVE sits low with the core off. Nearly off once DRIVE rises to NCORE plus VGS} 2060 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=MN9 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2520 870 0 1 {name=l89 lab=KICK}
+C {lab_pin.sym} 2520 930 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 2480 900 0 0 {name=l91 lab=NCORE}
+C {lab_pin.sym} 2520 900 0 1 {name=l92 lab=VSS}
+T {twice MN1, ends the kick once the core conducts} 2560 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN11 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1170 0 1 {name=l93 lab=PCORE}
+C {lab_pin.sym} 20 1230 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} -20 1200 0 0 {name=l95 lab=KICK}
+C {lab_pin.sym} 20 1200 0 1 {name=l96 lab=VSS}
+T {pulls the core mirror on} 60 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=CKICK model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 1170 0 1 {name=l97 lab=EN}
+C {lab_pin.sym} 500 1230 0 1 {name=l98 lab=KICK}
+T {couples the EN edge onto KICK for a fast start} 540 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MP11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 1170 0 1 {name=l99 lab=VIN}
+C {lab_pin.sym} 1020 1230 0 1 {name=l100 lab=ENB}
+C {lab_pin.sym} 980 1200 0 0 {name=l101 lab=EN}
+C {lab_pin.sym} 1020 1200 0 1 {name=l102 lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MN12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 1170 0 1 {name=l103 lab=ENB}
+C {lab_pin.sym} 1520 1230 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 1480 1200 0 0 {name=l105 lab=EN}
+C {lab_pin.sym} 1520 1200 0 1 {name=l106 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MP12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 1170 0 1 {name=l107 lab=VIN}
+C {lab_pin.sym} 2020 1230 0 1 {name=l108 lab=PCORE}
+C {lab_pin.sym} 1980 1200 0 0 {name=l109 lab=EN}
+C {lab_pin.sym} 2020 1200 0 1 {name=l110 lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1200 0 0 {name=MP13 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2520 1170 0 1 {name=l111 lab=VIN}
+C {lab_pin.sym} 2520 1230 0 1 {name=l112 lab=PVGS}
+C {lab_pin.sym} 2480 1200 0 0 {name=l113 lab=EN}
+C {lab_pin.sym} 2520 1200 0 1 {name=l114 lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MP14 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1470 0 1 {name=l115 lab=VIN}
+C {lab_pin.sym} 20 1530 0 1 {name=l116 lab=PB}
+C {lab_pin.sym} -20 1500 0 0 {name=l117 lab=EN}
+C {lab_pin.sym} 20 1500 0 1 {name=l118 lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 520 1470 0 1 {name=l119 lab=NB}
+C {lab_pin.sym} 520 1530 0 1 {name=l120 lab=VSS}
+C {lab_pin.sym} 480 1500 0 0 {name=l121 lab=ENB}
+C {lab_pin.sym} 520 1500 0 1 {name=l122 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=MN14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 1470 0 1 {name=l123 lab=NCORE}
+C {lab_pin.sym} 1020 1530 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 980 1500 0 0 {name=l125 lab=ENB}
+C {lab_pin.sym} 1020 1500 0 1 {name=l126 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 1470 0 1 {name=l127 lab=DRIVE}
+C {lab_pin.sym} 1520 1530 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 1480 1500 0 0 {name=l129 lab=ENB}
+C {lab_pin.sym} 1520 1500 0 1 {name=l130 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MN16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 1470 0 1 {name=l131 lab=KICK}
+C {lab_pin.sym} 2020 1530 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 1980 1500 0 0 {name=l133 lab=ENB}
+C {lab_pin.sym} 2020 1500 0 1 {name=l134 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=MN17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2520 1470 0 1 {name=l135 lab=SENSE}
+C {lab_pin.sym} 2520 1530 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 2480 1500 0 0 {name=l137 lab=ENB}
+C {lab_pin.sym} 2520 1500 0 1 {name=l138 lab=VSS}
+C {capa.sym} 0 1800 0 0 {name=Cw_NB m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1770 0 1 {name=l139 lab=NB}
+C {lab_pin.sym} 0 1830 0 1 {name=l140 lab=VSS}
+T {estimated wire load} 40 1790 0 0 0.2 0.2 {}
+C {capa.sym} 500 1800 0 0 {name=Cw_PB m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 500 1770 0 1 {name=l141 lab=PB}
+C {lab_pin.sym} 500 1830 0 1 {name=l142 lab=VSS}
+T {estimated wire load} 540 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1800 0 0 {name=Cw_READY m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 1770 0 1 {name=l143 lab=READY}
+C {lab_pin.sym} 1000 1830 0 1 {name=l144 lab=VSS}
+T {estimated wire load} 1040 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1800 0 0 {name=Cw_PCORE m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1770 0 1 {name=l145 lab=PCORE}
+C {lab_pin.sym} 1500 1830 0 1 {name=l146 lab=VSS}
+T {estimated wire load} 1540 1790 0 0 0.2 0.2 {}
+C {capa.sym} 2000 1800 0 0 {name=Cw_NCORE m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 1770 0 1 {name=l147 lab=NCORE}
+C {lab_pin.sym} 2000 1830 0 1 {name=l148 lab=VSS}
+T {estimated wire load} 2040 1790 0 0 0.2 0.2 {}
+C {capa.sym} 2500 1800 0 0 {name=Cw_PVGS m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2500 1770 0 1 {name=l149 lab=PVGS}
+C {lab_pin.sym} 2500 1830 0 1 {name=l150 lab=VSS}
+T {estimated wire load} 2540 1790 0 0 0.2 0.2 {}
