@@ -97,14 +97,15 @@ module azul_controller (
         if (clr_real_event)     quiet <= 3'd0;
         else if (quiet != 3'd4) quiet <= quiet + 3'd1;
 
-    // Tick below after one quiet cycle, above after four
+    // Tick below after one quiet cycle, above after four. Both samples must
+    // agree, so a level that has already cleared never raises a tick.
     always_ff @(posedge clk or posedge clr_tick_below)
-        if (clr_tick_below)            req_tick_below <= 1'b0;
-        else if (below_sync && quiet != 3'd0) req_tick_below <= 1'b1;
+        if (clr_tick_below)                                  req_tick_below <= 1'b0;
+        else if (below_meta && below_sync && quiet != 3'd0) req_tick_below <= 1'b1;
 
     always_ff @(posedge clk or posedge clr_tick_above)
-        if (clr_tick_above)                             req_tick_above <= 1'b0;
-        else if (above_sync && quiet == 3'd4 && !burst_active) req_tick_above <= 1'b1;
+        if (clr_tick_above)                                                req_tick_above <= 1'b0;
+        else if (above_meta && above_sync && quiet == 3'd4 && !burst_active) req_tick_above <= 1'b1;
 
     // Serve one request a pulse: rescale, then raises, then lowers
     logic range_change, raise_req, lower_req, pending;

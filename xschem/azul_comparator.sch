@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 20 830 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l19 lab=NB}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
-T {20 copies of the NB unit, 20 uA. Wider fingers mirror 1.5 times high at ss, -40 C} 60 790 0 0 0.2 0.2 {}
+T {22 copies of the NB unit for 20 uA, since each loses 10% at the low drain voltage of TAIL. Wider fingers mirror 1.5 times high at ss, -40 C} 60 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=M5_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -129,412 +129,444 @@ C {lab_pin.sym} 920 770 0 1 {name=l53 lab=TAIL}
 C {lab_pin.sym} 920 830 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 880 800 0 0 {name=l55 lab=NB}
 C {lab_pin.sym} 920 800 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M5_11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M5_11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 870 0 1 {name=l57 lab=TAIL}
-C {lab_pin.sym} 20 930 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} -20 900 0 0 {name=l59 lab=NB}
-C {lab_pin.sym} 20 900 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=M5_12 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1020 770 0 1 {name=l57 lab=TAIL}
+C {lab_pin.sym} 1020 830 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 980 800 0 0 {name=l59 lab=NB}
+C {lab_pin.sym} 1020 800 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M5_12 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 870 0 1 {name=l61 lab=TAIL}
-C {lab_pin.sym} 120 930 0 1 {name=l62 lab=VSS}
-C {lab_pin.sym} 80 900 0 0 {name=l63 lab=NB}
-C {lab_pin.sym} 120 900 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M5_13 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 20 870 0 1 {name=l61 lab=TAIL}
+C {lab_pin.sym} 20 930 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} -20 900 0 0 {name=l63 lab=NB}
+C {lab_pin.sym} 20 900 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=M5_13 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 870 0 1 {name=l65 lab=TAIL}
-C {lab_pin.sym} 220 930 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 180 900 0 0 {name=l67 lab=NB}
-C {lab_pin.sym} 220 900 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M5_14 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 120 870 0 1 {name=l65 lab=TAIL}
+C {lab_pin.sym} 120 930 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 80 900 0 0 {name=l67 lab=NB}
+C {lab_pin.sym} 120 900 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M5_14 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 870 0 1 {name=l69 lab=TAIL}
-C {lab_pin.sym} 320 930 0 1 {name=l70 lab=VSS}
-C {lab_pin.sym} 280 900 0 0 {name=l71 lab=NB}
-C {lab_pin.sym} 320 900 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M5_15 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 220 870 0 1 {name=l69 lab=TAIL}
+C {lab_pin.sym} 220 930 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 180 900 0 0 {name=l71 lab=NB}
+C {lab_pin.sym} 220 900 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M5_15 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 870 0 1 {name=l73 lab=TAIL}
-C {lab_pin.sym} 420 930 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 380 900 0 0 {name=l75 lab=NB}
-C {lab_pin.sym} 420 900 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M5_16 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 320 870 0 1 {name=l73 lab=TAIL}
+C {lab_pin.sym} 320 930 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 280 900 0 0 {name=l75 lab=NB}
+C {lab_pin.sym} 320 900 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M5_16 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 870 0 1 {name=l77 lab=TAIL}
-C {lab_pin.sym} 520 930 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 480 900 0 0 {name=l79 lab=NB}
-C {lab_pin.sym} 520 900 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M5_17 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 420 870 0 1 {name=l77 lab=TAIL}
+C {lab_pin.sym} 420 930 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 380 900 0 0 {name=l79 lab=NB}
+C {lab_pin.sym} 420 900 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M5_17 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 870 0 1 {name=l81 lab=TAIL}
-C {lab_pin.sym} 620 930 0 1 {name=l82 lab=VSS}
-C {lab_pin.sym} 580 900 0 0 {name=l83 lab=NB}
-C {lab_pin.sym} 620 900 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M5_18 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 520 870 0 1 {name=l81 lab=TAIL}
+C {lab_pin.sym} 520 930 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 480 900 0 0 {name=l83 lab=NB}
+C {lab_pin.sym} 520 900 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M5_18 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 870 0 1 {name=l85 lab=TAIL}
-C {lab_pin.sym} 720 930 0 1 {name=l86 lab=VSS}
-C {lab_pin.sym} 680 900 0 0 {name=l87 lab=NB}
-C {lab_pin.sym} 720 900 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M5_19 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 870 0 1 {name=l85 lab=TAIL}
+C {lab_pin.sym} 620 930 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 580 900 0 0 {name=l87 lab=NB}
+C {lab_pin.sym} 620 900 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M5_19 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 870 0 1 {name=l89 lab=TAIL}
-C {lab_pin.sym} 820 930 0 1 {name=l90 lab=VSS}
-C {lab_pin.sym} 780 900 0 0 {name=l91 lab=NB}
-C {lab_pin.sym} 820 900 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M5_20 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 720 870 0 1 {name=l89 lab=TAIL}
+C {lab_pin.sym} 720 930 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 680 900 0 0 {name=l91 lab=NB}
+C {lab_pin.sym} 720 900 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M5_20 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 870 0 1 {name=l93 lab=TAIL}
-C {lab_pin.sym} 920 930 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 880 900 0 0 {name=l95 lab=NB}
-C {lab_pin.sym} 920 900 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 820 870 0 1 {name=l93 lab=TAIL}
+C {lab_pin.sym} 820 930 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 780 900 0 0 {name=l95 lab=NB}
+C {lab_pin.sym} 820 900 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M5_21 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 870 0 1 {name=l97 lab=TAIL}
+C {lab_pin.sym} 920 930 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 880 900 0 0 {name=l99 lab=NB}
+C {lab_pin.sym} 920 900 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M5_22 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 870 0 1 {name=l101 lab=TAIL}
+C {lab_pin.sym} 1020 930 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 980 900 0 0 {name=l103 lab=NB}
+C {lab_pin.sym} 1020 900 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M6_1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1070 0 1 {name=l97 lab=SPLIT}
-C {lab_pin.sym} 20 1130 0 1 {name=l98 lab=VSS}
-C {lab_pin.sym} -20 1100 0 0 {name=l99 lab=NB}
-C {lab_pin.sym} 20 1100 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 20 1070 0 1 {name=l105 lab=SPLIT}
+C {lab_pin.sym} 20 1130 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} -20 1100 0 0 {name=l107 lab=NB}
+C {lab_pin.sym} 20 1100 0 1 {name=l108 lab=VSS}
 T {20 uA more while HI is high} 60 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=M6_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 1070 0 1 {name=l101 lab=SPLIT}
-C {lab_pin.sym} 120 1130 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 80 1100 0 0 {name=l103 lab=NB}
-C {lab_pin.sym} 120 1100 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 120 1070 0 1 {name=l109 lab=SPLIT}
+C {lab_pin.sym} 120 1130 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 80 1100 0 0 {name=l111 lab=NB}
+C {lab_pin.sym} 120 1100 0 1 {name=l112 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=M6_3 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 1070 0 1 {name=l105 lab=SPLIT}
-C {lab_pin.sym} 220 1130 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 180 1100 0 0 {name=l107 lab=NB}
-C {lab_pin.sym} 220 1100 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 220 1070 0 1 {name=l113 lab=SPLIT}
+C {lab_pin.sym} 220 1130 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 180 1100 0 0 {name=l115 lab=NB}
+C {lab_pin.sym} 220 1100 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=M6_4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1070 0 1 {name=l109 lab=SPLIT}
-C {lab_pin.sym} 320 1130 0 1 {name=l110 lab=VSS}
-C {lab_pin.sym} 280 1100 0 0 {name=l111 lab=NB}
-C {lab_pin.sym} 320 1100 0 1 {name=l112 lab=VSS}
+C {lab_pin.sym} 320 1070 0 1 {name=l117 lab=SPLIT}
+C {lab_pin.sym} 320 1130 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 280 1100 0 0 {name=l119 lab=NB}
+C {lab_pin.sym} 320 1100 0 1 {name=l120 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=M6_5 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1070 0 1 {name=l113 lab=SPLIT}
-C {lab_pin.sym} 420 1130 0 1 {name=l114 lab=VSS}
-C {lab_pin.sym} 380 1100 0 0 {name=l115 lab=NB}
-C {lab_pin.sym} 420 1100 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 420 1070 0 1 {name=l121 lab=SPLIT}
+C {lab_pin.sym} 420 1130 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 380 1100 0 0 {name=l123 lab=NB}
+C {lab_pin.sym} 420 1100 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1100 0 0 {name=M6_6 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 1070 0 1 {name=l117 lab=SPLIT}
-C {lab_pin.sym} 520 1130 0 1 {name=l118 lab=VSS}
-C {lab_pin.sym} 480 1100 0 0 {name=l119 lab=NB}
-C {lab_pin.sym} 520 1100 0 1 {name=l120 lab=VSS}
+C {lab_pin.sym} 520 1070 0 1 {name=l125 lab=SPLIT}
+C {lab_pin.sym} 520 1130 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 480 1100 0 0 {name=l127 lab=NB}
+C {lab_pin.sym} 520 1100 0 1 {name=l128 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=M6_7 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 1070 0 1 {name=l121 lab=SPLIT}
-C {lab_pin.sym} 620 1130 0 1 {name=l122 lab=VSS}
-C {lab_pin.sym} 580 1100 0 0 {name=l123 lab=NB}
-C {lab_pin.sym} 620 1100 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 620 1070 0 1 {name=l129 lab=SPLIT}
+C {lab_pin.sym} 620 1130 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 580 1100 0 0 {name=l131 lab=NB}
+C {lab_pin.sym} 620 1100 0 1 {name=l132 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=M6_8 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 1070 0 1 {name=l125 lab=SPLIT}
-C {lab_pin.sym} 720 1130 0 1 {name=l126 lab=VSS}
-C {lab_pin.sym} 680 1100 0 0 {name=l127 lab=NB}
-C {lab_pin.sym} 720 1100 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 720 1070 0 1 {name=l133 lab=SPLIT}
+C {lab_pin.sym} 720 1130 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 680 1100 0 0 {name=l135 lab=NB}
+C {lab_pin.sym} 720 1100 0 1 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=M6_9 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 1070 0 1 {name=l129 lab=SPLIT}
-C {lab_pin.sym} 820 1130 0 1 {name=l130 lab=VSS}
-C {lab_pin.sym} 780 1100 0 0 {name=l131 lab=NB}
-C {lab_pin.sym} 820 1100 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 820 1070 0 1 {name=l137 lab=SPLIT}
+C {lab_pin.sym} 820 1130 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 780 1100 0 0 {name=l139 lab=NB}
+C {lab_pin.sym} 820 1100 0 1 {name=l140 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=M6_10 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1070 0 1 {name=l133 lab=SPLIT}
-C {lab_pin.sym} 920 1130 0 1 {name=l134 lab=VSS}
-C {lab_pin.sym} 880 1100 0 0 {name=l135 lab=NB}
-C {lab_pin.sym} 920 1100 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M6_11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 920 1070 0 1 {name=l141 lab=SPLIT}
+C {lab_pin.sym} 920 1130 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 880 1100 0 0 {name=l143 lab=NB}
+C {lab_pin.sym} 920 1100 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=M6_11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1170 0 1 {name=l137 lab=SPLIT}
-C {lab_pin.sym} 20 1230 0 1 {name=l138 lab=VSS}
-C {lab_pin.sym} -20 1200 0 0 {name=l139 lab=NB}
-C {lab_pin.sym} 20 1200 0 1 {name=l140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=M6_12 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1020 1070 0 1 {name=l145 lab=SPLIT}
+C {lab_pin.sym} 1020 1130 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 980 1100 0 0 {name=l147 lab=NB}
+C {lab_pin.sym} 1020 1100 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M6_12 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 1170 0 1 {name=l141 lab=SPLIT}
-C {lab_pin.sym} 120 1230 0 1 {name=l142 lab=VSS}
-C {lab_pin.sym} 80 1200 0 0 {name=l143 lab=NB}
-C {lab_pin.sym} 120 1200 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M6_13 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 20 1170 0 1 {name=l149 lab=SPLIT}
+C {lab_pin.sym} 20 1230 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} -20 1200 0 0 {name=l151 lab=NB}
+C {lab_pin.sym} 20 1200 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=M6_13 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 1170 0 1 {name=l145 lab=SPLIT}
-C {lab_pin.sym} 220 1230 0 1 {name=l146 lab=VSS}
-C {lab_pin.sym} 180 1200 0 0 {name=l147 lab=NB}
-C {lab_pin.sym} 220 1200 0 1 {name=l148 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M6_14 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 120 1170 0 1 {name=l153 lab=SPLIT}
+C {lab_pin.sym} 120 1230 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 80 1200 0 0 {name=l155 lab=NB}
+C {lab_pin.sym} 120 1200 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M6_14 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1170 0 1 {name=l149 lab=SPLIT}
-C {lab_pin.sym} 320 1230 0 1 {name=l150 lab=VSS}
-C {lab_pin.sym} 280 1200 0 0 {name=l151 lab=NB}
-C {lab_pin.sym} 320 1200 0 1 {name=l152 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M6_15 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 220 1170 0 1 {name=l157 lab=SPLIT}
+C {lab_pin.sym} 220 1230 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 180 1200 0 0 {name=l159 lab=NB}
+C {lab_pin.sym} 220 1200 0 1 {name=l160 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M6_15 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1170 0 1 {name=l153 lab=SPLIT}
-C {lab_pin.sym} 420 1230 0 1 {name=l154 lab=VSS}
-C {lab_pin.sym} 380 1200 0 0 {name=l155 lab=NB}
-C {lab_pin.sym} 420 1200 0 1 {name=l156 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=M6_16 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 320 1170 0 1 {name=l161 lab=SPLIT}
+C {lab_pin.sym} 320 1230 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 280 1200 0 0 {name=l163 lab=NB}
+C {lab_pin.sym} 320 1200 0 1 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M6_16 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 1170 0 1 {name=l157 lab=SPLIT}
-C {lab_pin.sym} 520 1230 0 1 {name=l158 lab=VSS}
-C {lab_pin.sym} 480 1200 0 0 {name=l159 lab=NB}
-C {lab_pin.sym} 520 1200 0 1 {name=l160 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M6_17 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 420 1170 0 1 {name=l165 lab=SPLIT}
+C {lab_pin.sym} 420 1230 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 380 1200 0 0 {name=l167 lab=NB}
+C {lab_pin.sym} 420 1200 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=M6_17 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 1170 0 1 {name=l161 lab=SPLIT}
-C {lab_pin.sym} 620 1230 0 1 {name=l162 lab=VSS}
-C {lab_pin.sym} 580 1200 0 0 {name=l163 lab=NB}
-C {lab_pin.sym} 620 1200 0 1 {name=l164 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=M6_18 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 520 1170 0 1 {name=l169 lab=SPLIT}
+C {lab_pin.sym} 520 1230 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 480 1200 0 0 {name=l171 lab=NB}
+C {lab_pin.sym} 520 1200 0 1 {name=l172 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M6_18 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 1170 0 1 {name=l165 lab=SPLIT}
-C {lab_pin.sym} 720 1230 0 1 {name=l166 lab=VSS}
-C {lab_pin.sym} 680 1200 0 0 {name=l167 lab=NB}
-C {lab_pin.sym} 720 1200 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M6_19 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 1170 0 1 {name=l173 lab=SPLIT}
+C {lab_pin.sym} 620 1230 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 580 1200 0 0 {name=l175 lab=NB}
+C {lab_pin.sym} 620 1200 0 1 {name=l176 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=M6_19 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 1170 0 1 {name=l169 lab=SPLIT}
-C {lab_pin.sym} 820 1230 0 1 {name=l170 lab=VSS}
-C {lab_pin.sym} 780 1200 0 0 {name=l171 lab=NB}
-C {lab_pin.sym} 820 1200 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=M6_20 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 720 1170 0 1 {name=l177 lab=SPLIT}
+C {lab_pin.sym} 720 1230 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 680 1200 0 0 {name=l179 lab=NB}
+C {lab_pin.sym} 720 1200 0 1 {name=l180 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M6_20 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1170 0 1 {name=l173 lab=SPLIT}
-C {lab_pin.sym} 920 1230 0 1 {name=l174 lab=VSS}
-C {lab_pin.sym} 880 1200 0 0 {name=l175 lab=NB}
-C {lab_pin.sym} 920 1200 0 1 {name=l176 lab=VSS}
+C {lab_pin.sym} 820 1170 0 1 {name=l181 lab=SPLIT}
+C {lab_pin.sym} 820 1230 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 780 1200 0 0 {name=l183 lab=NB}
+C {lab_pin.sym} 820 1200 0 1 {name=l184 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=M6_21 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 1170 0 1 {name=l185 lab=SPLIT}
+C {lab_pin.sym} 920 1230 0 1 {name=l186 lab=VSS}
+C {lab_pin.sym} 880 1200 0 0 {name=l187 lab=NB}
+C {lab_pin.sym} 920 1200 0 1 {name=l188 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M6_22 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 1170 0 1 {name=l189 lab=SPLIT}
+C {lab_pin.sym} 1020 1230 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 980 1200 0 0 {name=l191 lab=NB}
+C {lab_pin.sym} 1020 1200 0 1 {name=l192 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 220 0 1 {name=l177 lab=TAIL}
-C {lab_pin.sym} 620 280 0 1 {name=l178 lab=SPLIT}
-C {lab_pin.sym} 580 250 0 0 {name=l179 lab=HI}
-C {lab_pin.sym} 620 250 0 1 {name=l180 lab=VSS}
+C {lab_pin.sym} 620 220 0 1 {name=l193 lab=TAIL}
+C {lab_pin.sym} 620 280 0 1 {name=l194 lab=SPLIT}
+C {lab_pin.sym} 580 250 0 0 {name=l195 lab=HI}
+C {lab_pin.sym} 620 250 0 1 {name=l196 lab=VSS}
 T {switch, a few mV at 20 uA} 660 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 170 0 1 {name=l181 lab=D2}
-C {lab_pin.sym} 820 230 0 1 {name=l182 lab=T2}
-C {lab_pin.sym} 780 200 0 0 {name=l183 lab=DIODE}
-C {lab_pin.sym} 820 200 0 1 {name=l184 lab=VSS}
+C {lab_pin.sym} 820 170 0 1 {name=l197 lab=D2}
+C {lab_pin.sym} 820 230 0 1 {name=l198 lab=T2}
+C {lab_pin.sym} 780 200 0 0 {name=l199 lab=DIODE}
+C {lab_pin.sym} 820 200 0 1 {name=l200 lab=VSS}
 T {second stage trips at X = DIODE in every corner} 860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 170 0 1 {name=l185 lab=Y}
-C {lab_pin.sym} 1120 230 0 1 {name=l186 lab=T2}
-C {lab_pin.sym} 1080 200 0 0 {name=l187 lab=X}
-C {lab_pin.sym} 1120 200 0 1 {name=l188 lab=VSS}
+C {lab_pin.sym} 1120 170 0 1 {name=l201 lab=Y}
+C {lab_pin.sym} 1120 230 0 1 {name=l202 lab=T2}
+C {lab_pin.sym} 1080 200 0 0 {name=l203 lab=X}
+C {lab_pin.sym} 1120 200 0 1 {name=l204 lab=VSS}
 T {matches M8} 1160 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -30 0 1 {name=l189 lab=VIN}
-C {lab_pin.sym} 820 30 0 1 {name=l190 lab=D2}
-C {lab_pin.sym} 780 0 0 0 {name=l191 lab=D2}
-C {lab_pin.sym} 820 0 0 1 {name=l192 lab=VIN}
+C {lab_pin.sym} 820 -30 0 1 {name=l205 lab=VIN}
+C {lab_pin.sym} 820 30 0 1 {name=l206 lab=D2}
+C {lab_pin.sym} 780 0 0 0 {name=l207 lab=D2}
+C {lab_pin.sym} 820 0 0 1 {name=l208 lab=VIN}
 T {small, keeps the load on Y low} 860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M11 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 -30 0 1 {name=l193 lab=VIN}
-C {lab_pin.sym} 1120 30 0 1 {name=l194 lab=Y}
-C {lab_pin.sym} 1080 0 0 0 {name=l195 lab=D2}
-C {lab_pin.sym} 1120 0 0 1 {name=l196 lab=VIN}
+C {lab_pin.sym} 1120 -30 0 1 {name=l209 lab=VIN}
+C {lab_pin.sym} 1120 30 0 1 {name=l210 lab=Y}
+C {lab_pin.sym} 1080 0 0 0 {name=l211 lab=D2}
+C {lab_pin.sym} 1120 0 0 1 {name=l212 lab=VIN}
 T {matches M10} 1160 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 -30 0 1 {name=l197 lab=VIN}
-C {lab_pin.sym} 1420 30 0 1 {name=l198 lab=X}
-C {lab_pin.sym} 1380 0 0 0 {name=l199 lab=Y}
-C {lab_pin.sym} 1420 0 0 1 {name=l200 lab=VSS}
+C {lab_pin.sym} 1420 -30 0 1 {name=l213 lab=VIN}
+C {lab_pin.sym} 1420 30 0 1 {name=l214 lab=X}
+C {lab_pin.sym} 1380 0 0 0 {name=l215 lab=Y}
+C {lab_pin.sym} 1420 0 0 1 {name=l216 lab=VSS}
 T {clamp, stops X falling once Y is high} 1460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 200 0 0 {name=M16 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 170 0 1 {name=l201 lab=X}
-C {lab_pin.sym} 1420 230 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 1380 200 0 0 {name=l203 lab=Y}
-C {lab_pin.sym} 1420 200 0 1 {name=l204 lab=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l217 lab=X}
+C {lab_pin.sym} 1420 230 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 1380 200 0 0 {name=l219 lab=Y}
+C {lab_pin.sym} 1420 200 0 1 {name=l220 lab=X}
 T {clamp, stops X rising once Y is low. Body on X for a low threshold} 1460 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 -30 0 1 {name=l205 lab=VIN}
-C {lab_pin.sym} 1720 30 0 1 {name=l206 lab=OUT}
-C {lab_pin.sym} 1680 0 0 0 {name=l207 lab=Y}
-C {lab_pin.sym} 1720 0 0 1 {name=l208 lab=VIN}
+C {lab_pin.sym} 1720 -30 0 1 {name=l221 lab=VIN}
+C {lab_pin.sym} 1720 30 0 1 {name=l222 lab=OUT}
+C {lab_pin.sym} 1680 0 0 0 {name=l223 lab=Y}
+C {lab_pin.sym} 1720 0 0 1 {name=l224 lab=VIN}
 T {lvt puts the trip point mid-way in the swing of Y} 1760 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M18 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 170 0 1 {name=l209 lab=OUT}
-C {lab_pin.sym} 1720 230 0 1 {name=l210 lab=VSS}
-C {lab_pin.sym} 1680 200 0 0 {name=l211 lab=Y}
-C {lab_pin.sym} 1720 200 0 1 {name=l212 lab=VSS}
+C {lab_pin.sym} 1720 170 0 1 {name=l225 lab=OUT}
+C {lab_pin.sym} 1720 230 0 1 {name=l226 lab=VSS}
+C {lab_pin.sym} 1680 200 0 0 {name=l227 lab=Y}
+C {lab_pin.sym} 1720 200 0 1 {name=l228 lab=VSS}
 T {long, bounds the current while Y rests low} 1760 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M12_1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 770 0 1 {name=l213 lab=T2}
-C {lab_pin.sym} 1220 830 0 1 {name=l214 lab=VSS}
-C {lab_pin.sym} 1180 800 0 0 {name=l215 lab=NB}
-C {lab_pin.sym} 1220 800 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 1220 770 0 1 {name=l229 lab=T2}
+C {lab_pin.sym} 1220 830 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 1180 800 0 0 {name=l231 lab=NB}
+C {lab_pin.sym} 1220 800 0 1 {name=l232 lab=VSS}
 T {4 uA slews Y} 1260 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=M12_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 770 0 1 {name=l217 lab=T2}
-C {lab_pin.sym} 1320 830 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 1280 800 0 0 {name=l219 lab=NB}
-C {lab_pin.sym} 1320 800 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 1320 770 0 1 {name=l233 lab=T2}
+C {lab_pin.sym} 1320 830 0 1 {name=l234 lab=VSS}
+C {lab_pin.sym} 1280 800 0 0 {name=l235 lab=NB}
+C {lab_pin.sym} 1320 800 0 1 {name=l236 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=M12_3 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 770 0 1 {name=l221 lab=T2}
-C {lab_pin.sym} 1420 830 0 1 {name=l222 lab=VSS}
-C {lab_pin.sym} 1380 800 0 0 {name=l223 lab=NB}
-C {lab_pin.sym} 1420 800 0 1 {name=l224 lab=VSS}
+C {lab_pin.sym} 1420 770 0 1 {name=l237 lab=T2}
+C {lab_pin.sym} 1420 830 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 1380 800 0 0 {name=l239 lab=NB}
+C {lab_pin.sym} 1420 800 0 1 {name=l240 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M12_4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 770 0 1 {name=l225 lab=T2}
-C {lab_pin.sym} 1520 830 0 1 {name=l226 lab=VSS}
-C {lab_pin.sym} 1480 800 0 0 {name=l227 lab=NB}
-C {lab_pin.sym} 1520 800 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 1520 770 0 1 {name=l241 lab=T2}
+C {lab_pin.sym} 1520 830 0 1 {name=l242 lab=VSS}
+C {lab_pin.sym} 1480 800 0 0 {name=l243 lab=NB}
+C {lab_pin.sym} 1520 800 0 1 {name=l244 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M13_1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 1070 0 1 {name=l229 lab=SPLIT2}
-C {lab_pin.sym} 1220 1130 0 1 {name=l230 lab=VSS}
-C {lab_pin.sym} 1180 1100 0 0 {name=l231 lab=NB}
-C {lab_pin.sym} 1220 1100 0 1 {name=l232 lab=VSS}
+C {lab_pin.sym} 1220 1070 0 1 {name=l245 lab=SPLIT2}
+C {lab_pin.sym} 1220 1130 0 1 {name=l246 lab=VSS}
+C {lab_pin.sym} 1180 1100 0 0 {name=l247 lab=NB}
+C {lab_pin.sym} 1220 1100 0 1 {name=l248 lab=VSS}
 T {4 uA more while HI is high} 1260 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1100 0 0 {name=M13_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 1070 0 1 {name=l233 lab=SPLIT2}
-C {lab_pin.sym} 1320 1130 0 1 {name=l234 lab=VSS}
-C {lab_pin.sym} 1280 1100 0 0 {name=l235 lab=NB}
-C {lab_pin.sym} 1320 1100 0 1 {name=l236 lab=VSS}
+C {lab_pin.sym} 1320 1070 0 1 {name=l249 lab=SPLIT2}
+C {lab_pin.sym} 1320 1130 0 1 {name=l250 lab=VSS}
+C {lab_pin.sym} 1280 1100 0 0 {name=l251 lab=NB}
+C {lab_pin.sym} 1320 1100 0 1 {name=l252 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=M13_3 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 1070 0 1 {name=l237 lab=SPLIT2}
-C {lab_pin.sym} 1420 1130 0 1 {name=l238 lab=VSS}
-C {lab_pin.sym} 1380 1100 0 0 {name=l239 lab=NB}
-C {lab_pin.sym} 1420 1100 0 1 {name=l240 lab=VSS}
+C {lab_pin.sym} 1420 1070 0 1 {name=l253 lab=SPLIT2}
+C {lab_pin.sym} 1420 1130 0 1 {name=l254 lab=VSS}
+C {lab_pin.sym} 1380 1100 0 0 {name=l255 lab=NB}
+C {lab_pin.sym} 1420 1100 0 1 {name=l256 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=M13_4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1070 0 1 {name=l241 lab=SPLIT2}
-C {lab_pin.sym} 1520 1130 0 1 {name=l242 lab=VSS}
-C {lab_pin.sym} 1480 1100 0 0 {name=l243 lab=NB}
-C {lab_pin.sym} 1520 1100 0 1 {name=l244 lab=VSS}
+C {lab_pin.sym} 1520 1070 0 1 {name=l257 lab=SPLIT2}
+C {lab_pin.sym} 1520 1130 0 1 {name=l258 lab=VSS}
+C {lab_pin.sym} 1480 1100 0 0 {name=l259 lab=NB}
+C {lab_pin.sym} 1520 1100 0 1 {name=l260 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 220 0 1 {name=l245 lab=T2}
-C {lab_pin.sym} 1320 280 0 1 {name=l246 lab=SPLIT2}
-C {lab_pin.sym} 1280 250 0 0 {name=l247 lab=HI}
-C {lab_pin.sym} 1320 250 0 1 {name=l248 lab=VSS}
+C {lab_pin.sym} 1320 220 0 1 {name=l261 lab=T2}
+C {lab_pin.sym} 1320 280 0 1 {name=l262 lab=SPLIT2}
+C {lab_pin.sym} 1280 250 0 0 {name=l263 lab=HI}
+C {lab_pin.sym} 1320 250 0 1 {name=l264 lab=VSS}
 T {switch} 1360 240 0 0 0.2 0.2 {}
 C {capa.sym} 500 500 0 0 {name=Cw_x m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 470 0 1 {name=l249 lab=X}
-C {lab_pin.sym} 500 530 0 1 {name=l250 lab=VSS}
+C {lab_pin.sym} 500 470 0 1 {name=l265 lab=X}
+C {lab_pin.sym} 500 530 0 1 {name=l266 lab=VSS}
 T {estimated wire load} 530 490 0 0 0.2 0.2 {}
 C {capa.sym} 900 500 0 0 {name=Cw_y m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 470 0 1 {name=l251 lab=Y}
-C {lab_pin.sym} 900 530 0 1 {name=l252 lab=VSS}
+C {lab_pin.sym} 900 470 0 1 {name=l267 lab=Y}
+C {lab_pin.sym} 900 530 0 1 {name=l268 lab=VSS}
 T {estimated wire load} 930 490 0 0 0.2 0.2 {}
 C {capa.sym} 1800 500 0 0 {name=Cw_out m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 470 0 1 {name=l253 lab=OUT}
-C {lab_pin.sym} 1800 530 0 1 {name=l254 lab=VSS}
+C {lab_pin.sym} 1800 470 0 1 {name=l269 lab=OUT}
+C {lab_pin.sym} 1800 530 0 1 {name=l270 lab=VSS}
 T {estimated wire load} 1830 490 0 0 0.2 0.2 {}

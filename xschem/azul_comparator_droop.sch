@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 20 830 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l19 lab=NB}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
-T {20 copies of the NB unit, 20 uA. Wider fingers mirror 1.5 times high at ss, -40 C} 60 790 0 0 0.2 0.2 {}
+T {22 copies of the NB unit for 20 uA, since each loses 10% at the low drain voltage of TAIL. Wider fingers mirror 1.5 times high at ss, -40 C} 60 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=M5_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -128,200 +128,216 @@ C {lab_pin.sym} 920 770 0 1 {name=l53 lab=TAIL}
 C {lab_pin.sym} 920 830 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 880 800 0 0 {name=l55 lab=NB}
 C {lab_pin.sym} 920 800 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M5_11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M5_11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 870 0 1 {name=l57 lab=TAIL}
-C {lab_pin.sym} 20 930 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} -20 900 0 0 {name=l59 lab=NB}
-C {lab_pin.sym} 20 900 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=M5_12 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1020 770 0 1 {name=l57 lab=TAIL}
+C {lab_pin.sym} 1020 830 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 980 800 0 0 {name=l59 lab=NB}
+C {lab_pin.sym} 1020 800 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M5_12 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 120 870 0 1 {name=l61 lab=TAIL}
-C {lab_pin.sym} 120 930 0 1 {name=l62 lab=VSS}
-C {lab_pin.sym} 80 900 0 0 {name=l63 lab=NB}
-C {lab_pin.sym} 120 900 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M5_13 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 20 870 0 1 {name=l61 lab=TAIL}
+C {lab_pin.sym} 20 930 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} -20 900 0 0 {name=l63 lab=NB}
+C {lab_pin.sym} 20 900 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=M5_13 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 870 0 1 {name=l65 lab=TAIL}
-C {lab_pin.sym} 220 930 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 180 900 0 0 {name=l67 lab=NB}
-C {lab_pin.sym} 220 900 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M5_14 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 120 870 0 1 {name=l65 lab=TAIL}
+C {lab_pin.sym} 120 930 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 80 900 0 0 {name=l67 lab=NB}
+C {lab_pin.sym} 120 900 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M5_14 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 870 0 1 {name=l69 lab=TAIL}
-C {lab_pin.sym} 320 930 0 1 {name=l70 lab=VSS}
-C {lab_pin.sym} 280 900 0 0 {name=l71 lab=NB}
-C {lab_pin.sym} 320 900 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M5_15 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 220 870 0 1 {name=l69 lab=TAIL}
+C {lab_pin.sym} 220 930 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 180 900 0 0 {name=l71 lab=NB}
+C {lab_pin.sym} 220 900 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M5_15 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 870 0 1 {name=l73 lab=TAIL}
-C {lab_pin.sym} 420 930 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 380 900 0 0 {name=l75 lab=NB}
-C {lab_pin.sym} 420 900 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M5_16 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 320 870 0 1 {name=l73 lab=TAIL}
+C {lab_pin.sym} 320 930 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 280 900 0 0 {name=l75 lab=NB}
+C {lab_pin.sym} 320 900 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M5_16 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 870 0 1 {name=l77 lab=TAIL}
-C {lab_pin.sym} 520 930 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 480 900 0 0 {name=l79 lab=NB}
-C {lab_pin.sym} 520 900 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M5_17 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 420 870 0 1 {name=l77 lab=TAIL}
+C {lab_pin.sym} 420 930 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 380 900 0 0 {name=l79 lab=NB}
+C {lab_pin.sym} 420 900 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M5_17 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 870 0 1 {name=l81 lab=TAIL}
-C {lab_pin.sym} 620 930 0 1 {name=l82 lab=VSS}
-C {lab_pin.sym} 580 900 0 0 {name=l83 lab=NB}
-C {lab_pin.sym} 620 900 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M5_18 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 520 870 0 1 {name=l81 lab=TAIL}
+C {lab_pin.sym} 520 930 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 480 900 0 0 {name=l83 lab=NB}
+C {lab_pin.sym} 520 900 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M5_18 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 870 0 1 {name=l85 lab=TAIL}
-C {lab_pin.sym} 720 930 0 1 {name=l86 lab=VSS}
-C {lab_pin.sym} 680 900 0 0 {name=l87 lab=NB}
-C {lab_pin.sym} 720 900 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M5_19 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 870 0 1 {name=l85 lab=TAIL}
+C {lab_pin.sym} 620 930 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 580 900 0 0 {name=l87 lab=NB}
+C {lab_pin.sym} 620 900 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M5_19 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 870 0 1 {name=l89 lab=TAIL}
-C {lab_pin.sym} 820 930 0 1 {name=l90 lab=VSS}
-C {lab_pin.sym} 780 900 0 0 {name=l91 lab=NB}
-C {lab_pin.sym} 820 900 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M5_20 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 720 870 0 1 {name=l89 lab=TAIL}
+C {lab_pin.sym} 720 930 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 680 900 0 0 {name=l91 lab=NB}
+C {lab_pin.sym} 720 900 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M5_20 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 870 0 1 {name=l93 lab=TAIL}
-C {lab_pin.sym} 920 930 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 880 900 0 0 {name=l95 lab=NB}
-C {lab_pin.sym} 920 900 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 820 870 0 1 {name=l93 lab=TAIL}
+C {lab_pin.sym} 820 930 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 780 900 0 0 {name=l95 lab=NB}
+C {lab_pin.sym} 820 900 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M5_21 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 870 0 1 {name=l97 lab=TAIL}
+C {lab_pin.sym} 920 930 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 880 900 0 0 {name=l99 lab=NB}
+C {lab_pin.sym} 920 900 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M5_22 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 870 0 1 {name=l101 lab=TAIL}
+C {lab_pin.sym} 1020 930 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 980 900 0 0 {name=l103 lab=NB}
+C {lab_pin.sym} 1020 900 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 170 0 1 {name=l97 lab=D2}
-C {lab_pin.sym} 820 230 0 1 {name=l98 lab=T2}
-C {lab_pin.sym} 780 200 0 0 {name=l99 lab=DIODE}
-C {lab_pin.sym} 820 200 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 820 170 0 1 {name=l105 lab=D2}
+C {lab_pin.sym} 820 230 0 1 {name=l106 lab=T2}
+C {lab_pin.sym} 780 200 0 0 {name=l107 lab=DIODE}
+C {lab_pin.sym} 820 200 0 1 {name=l108 lab=VSS}
 T {second stage trips at X = DIODE in every corner} 860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 170 0 1 {name=l101 lab=Y}
-C {lab_pin.sym} 1120 230 0 1 {name=l102 lab=T2}
-C {lab_pin.sym} 1080 200 0 0 {name=l103 lab=X}
-C {lab_pin.sym} 1120 200 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 1120 170 0 1 {name=l109 lab=Y}
+C {lab_pin.sym} 1120 230 0 1 {name=l110 lab=T2}
+C {lab_pin.sym} 1080 200 0 0 {name=l111 lab=X}
+C {lab_pin.sym} 1120 200 0 1 {name=l112 lab=VSS}
 T {matches M8} 1160 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 -30 0 1 {name=l105 lab=VIN}
-C {lab_pin.sym} 820 30 0 1 {name=l106 lab=D2}
-C {lab_pin.sym} 780 0 0 0 {name=l107 lab=D2}
-C {lab_pin.sym} 820 0 0 1 {name=l108 lab=VIN}
+C {lab_pin.sym} 820 -30 0 1 {name=l113 lab=VIN}
+C {lab_pin.sym} 820 30 0 1 {name=l114 lab=D2}
+C {lab_pin.sym} 780 0 0 0 {name=l115 lab=D2}
+C {lab_pin.sym} 820 0 0 1 {name=l116 lab=VIN}
 T {small, keeps the load on Y low} 860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M11 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 -30 0 1 {name=l109 lab=VIN}
-C {lab_pin.sym} 1120 30 0 1 {name=l110 lab=Y}
-C {lab_pin.sym} 1080 0 0 0 {name=l111 lab=D2}
-C {lab_pin.sym} 1120 0 0 1 {name=l112 lab=VIN}
+C {lab_pin.sym} 1120 -30 0 1 {name=l117 lab=VIN}
+C {lab_pin.sym} 1120 30 0 1 {name=l118 lab=Y}
+C {lab_pin.sym} 1080 0 0 0 {name=l119 lab=D2}
+C {lab_pin.sym} 1120 0 0 1 {name=l120 lab=VIN}
 T {matches M10} 1160 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 -30 0 1 {name=l113 lab=VIN}
-C {lab_pin.sym} 1420 30 0 1 {name=l114 lab=X}
-C {lab_pin.sym} 1380 0 0 0 {name=l115 lab=Y}
-C {lab_pin.sym} 1420 0 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 1420 -30 0 1 {name=l121 lab=VIN}
+C {lab_pin.sym} 1420 30 0 1 {name=l122 lab=X}
+C {lab_pin.sym} 1380 0 0 0 {name=l123 lab=Y}
+C {lab_pin.sym} 1420 0 0 1 {name=l124 lab=VSS}
 T {clamp, stops X falling once Y is high} 1460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 200 0 0 {name=M16 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 170 0 1 {name=l117 lab=X}
-C {lab_pin.sym} 1420 230 0 1 {name=l118 lab=VSS}
-C {lab_pin.sym} 1380 200 0 0 {name=l119 lab=Y}
-C {lab_pin.sym} 1420 200 0 1 {name=l120 lab=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l125 lab=X}
+C {lab_pin.sym} 1420 230 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 1380 200 0 0 {name=l127 lab=Y}
+C {lab_pin.sym} 1420 200 0 1 {name=l128 lab=X}
 T {clamp, stops X rising once Y is low. Body on X for a low threshold} 1460 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 -30 0 1 {name=l121 lab=VIN}
-C {lab_pin.sym} 1720 30 0 1 {name=l122 lab=OUT}
-C {lab_pin.sym} 1680 0 0 0 {name=l123 lab=Y}
-C {lab_pin.sym} 1720 0 0 1 {name=l124 lab=VIN}
+C {lab_pin.sym} 1720 -30 0 1 {name=l129 lab=VIN}
+C {lab_pin.sym} 1720 30 0 1 {name=l130 lab=OUT}
+C {lab_pin.sym} 1680 0 0 0 {name=l131 lab=Y}
+C {lab_pin.sym} 1720 0 0 1 {name=l132 lab=VIN}
 T {lvt puts the trip point mid-way in the swing of Y} 1760 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M18 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 170 0 1 {name=l125 lab=OUT}
-C {lab_pin.sym} 1720 230 0 1 {name=l126 lab=VSS}
-C {lab_pin.sym} 1680 200 0 0 {name=l127 lab=Y}
-C {lab_pin.sym} 1720 200 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 1720 170 0 1 {name=l133 lab=OUT}
+C {lab_pin.sym} 1720 230 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 1680 200 0 0 {name=l135 lab=Y}
+C {lab_pin.sym} 1720 200 0 1 {name=l136 lab=VSS}
 T {long, bounds the current while Y rests low} 1760 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M12_1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 770 0 1 {name=l129 lab=T2}
-C {lab_pin.sym} 1220 830 0 1 {name=l130 lab=VSS}
-C {lab_pin.sym} 1180 800 0 0 {name=l131 lab=NB}
-C {lab_pin.sym} 1220 800 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 1220 770 0 1 {name=l137 lab=T2}
+C {lab_pin.sym} 1220 830 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 1180 800 0 0 {name=l139 lab=NB}
+C {lab_pin.sym} 1220 800 0 1 {name=l140 lab=VSS}
 T {4 uA slews Y} 1260 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=M12_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 770 0 1 {name=l133 lab=T2}
-C {lab_pin.sym} 1320 830 0 1 {name=l134 lab=VSS}
-C {lab_pin.sym} 1280 800 0 0 {name=l135 lab=NB}
-C {lab_pin.sym} 1320 800 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 1320 770 0 1 {name=l141 lab=T2}
+C {lab_pin.sym} 1320 830 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 1280 800 0 0 {name=l143 lab=NB}
+C {lab_pin.sym} 1320 800 0 1 {name=l144 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=M12_3 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 770 0 1 {name=l137 lab=T2}
-C {lab_pin.sym} 1420 830 0 1 {name=l138 lab=VSS}
-C {lab_pin.sym} 1380 800 0 0 {name=l139 lab=NB}
-C {lab_pin.sym} 1420 800 0 1 {name=l140 lab=VSS}
+C {lab_pin.sym} 1420 770 0 1 {name=l145 lab=T2}
+C {lab_pin.sym} 1420 830 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1380 800 0 0 {name=l147 lab=NB}
+C {lab_pin.sym} 1420 800 0 1 {name=l148 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M12_4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 770 0 1 {name=l141 lab=T2}
-C {lab_pin.sym} 1520 830 0 1 {name=l142 lab=VSS}
-C {lab_pin.sym} 1480 800 0 0 {name=l143 lab=NB}
-C {lab_pin.sym} 1520 800 0 1 {name=l144 lab=VSS}
+C {lab_pin.sym} 1520 770 0 1 {name=l149 lab=T2}
+C {lab_pin.sym} 1520 830 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 1480 800 0 0 {name=l151 lab=NB}
+C {lab_pin.sym} 1520 800 0 1 {name=l152 lab=VSS}
 C {capa.sym} 500 500 0 0 {name=Cw_x m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 470 0 1 {name=l145 lab=X}
-C {lab_pin.sym} 500 530 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 500 470 0 1 {name=l153 lab=X}
+C {lab_pin.sym} 500 530 0 1 {name=l154 lab=VSS}
 T {estimated wire load} 530 490 0 0 0.2 0.2 {}
 C {capa.sym} 900 500 0 0 {name=Cw_y m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 470 0 1 {name=l147 lab=Y}
-C {lab_pin.sym} 900 530 0 1 {name=l148 lab=VSS}
+C {lab_pin.sym} 900 470 0 1 {name=l155 lab=Y}
+C {lab_pin.sym} 900 530 0 1 {name=l156 lab=VSS}
 T {estimated wire load} 930 490 0 0 0.2 0.2 {}
 C {capa.sym} 1800 500 0 0 {name=Cw_out m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 470 0 1 {name=l149 lab=OUT}
-C {lab_pin.sym} 1800 530 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 1800 470 0 1 {name=l157 lab=OUT}
+C {lab_pin.sym} 1800 530 0 1 {name=l158 lab=VSS}
 T {estimated wire load} 1830 490 0 0 0.2 0.2 {}
