@@ -12,7 +12,7 @@ CONTROLLER := $(BUILD)/spice/azul_controller.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all env netlist synth array sim plot test signoff clean
+.PHONY: all env netlist synth array sim plot clk-low test signoff clean
 
 all: netlist synth array
 
@@ -44,6 +44,10 @@ spice/azul_array.spice: scripts/array.tcl
 # Main run: the whole regulator at tt, plotted to a PNG
 sim plot: all
 	@tclsh scripts/main_run.tcl bench/function.sp $(BUILD)/main
+
+# Wake-up with CLK held low, outside sign-off
+clk-low: all
+	@tclsh scripts/main_run.tcl bench/wakeup.sp $(BUILD)/main clk-low
 
 # Own tests
 test: all

@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # Whole regulator at tt, plotted
 
-# Usage: main_run.tcl BENCH OUTDIR
-lassign $argv bench outdir
+# Usage: main_run.tcl BENCH OUTDIR [clk-low]
+lassign $argv bench outdir mode
 file mkdir $outdir
+set name [file rootname [file tail $bench]][expr {$mode eq "" ? "" : "_$mode"}]
 set kit [file join $::env(PDK_ROOT) sky130A]
 
 # Take the stimulus of the bench and drop its title and control block
@@ -33,6 +34,9 @@ foreach cell [glob build/xschem/*.spice] {
     lappend deck ".include [file normalize $cell]"
 }
 foreach line $body {
+    if {$mode eq "clk-low" && [string match "Vclk *" $line]} {
+        set line "Vclk clk_src 0 0"
+    }
     if {[regexp {^\.include\s+(\S+)} $line -> path]} {
         set line ".include [file normalize $path]"
     }
@@ -40,38 +44,38 @@ foreach line $body {
 }
 lappend deck ".control" "set num_threads=1" \
     "save v(vout) @iload\[current\] [join $units]" \
-    "tran 1n 3u 0 5n" \
+    "tran 1n 2.5u 0 5n" \
     "let code = $code" \
     "let load_ma = @iload\[current\]*1e3" \
     "set wr_singlescale" \
-    "wrdata [file normalize $outdir]/main_run.txt v(vout) code load_ma" \
+    "wrdata [file normalize $outdir]/$name.txt v(vout) code load_ma" \
     ".endc" ".end"
 
-set out [open $outdir/main_run.sp w]
+set out [open $outdir/$name.sp w]
 puts $out [join $deck \n]
 close $out
 
 # Run ngspice, then plot
 puts "main run: simulating the whole regulator at tt (several CPU-minutes)"
-exec ngspice -b $outdir/main_run.sp > $outdir/main_run.log 2>@ stderr
-if {![file exists $outdir/main_run.txt]} {
-    puts stderr "error: ngspice wrote no waveforms, see $outdir/main_run.log"
+exec ngspice -b $outdir/$name.sp > $outdir/$name.log 2>@ stderr
+if {![file exists $outdir/$name.txt]} {
+    puts stderr "error: ngspice wrote no waveforms, see $outdir/$name.log"
     exit 1
 }
 
-set plot [open $outdir/main_run.gp w]
+set plot [open $outdir/$name.gp w]
 puts $plot "set terminal pngcairo size 900,700 font ',10'
-set output '$outdir/main_run.png'
+set output '$outdir/$name.png'
 set multiplot layout 3,1
 set xlabel 'time (us)'
 set grid
 set ylabel 'VOUT (V)'
-plot '$outdir/main_run.txt' using (\$1*1e6):2 with lines notitle
+plot '$outdir/$name.txt' using (\$1*1e6):2 with lines notitle
 set ylabel 'code (units)'
-plot '$outdir/main_run.txt' using (\$1*1e6):3 with steps notitle
+plot '$outdir/$name.txt' using (\$1*1e6):3 with steps notitle
 set ylabel 'load (mA)'
-plot '$outdir/main_run.txt' using (\$1*1e6):4 with lines notitle
+plot '$outdir/$name.txt' using (\$1*1e6):4 with lines notitle
 unset multiplot"
 close $plot
-exec gnuplot $outdir/main_run.gp
-puts "main run: plot written to $outdir/main_run.png"
+exec gnuplot $outdir/$name.gp
+puts "main run: plot written to $outdir/$name.png"

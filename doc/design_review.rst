@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported faults with their failing cases. The table keeps each finding, the fix that went into the design, and the run that covers it. The column "At tt" says whether that run exists in this release and what it printed at tt, from the schematic.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run, and what it printed at tt
+   * - R1
+     - A plain beta multiplier makes IT·R rise with temperature, so the window runs 23 mV at -40 C and 40 mV at 125 C, and the 30-sample gap can fall under 10 mV.
+     - serious
+     - A VGS/R branch on res_high_po cancels the multiplier's slope. Window comparator pair and mirror of 30 µm² each.
+     - ``bias`` bench (IT·R at -40, 27 and 125 C) and ``sense`` with 30 samples. See `Results at tt`_.
+   * - R2
+     - A 2 ns event pulse cannot carry the code update at the slow corner.
+     - serious
+     - The pulse comes from 15 kit delay cells (dlygate4sd3_1), high and low for at least 5.25 ns at ff. The code moves by one unit a pulse.
+     - Icarus step test, 0 to 64 and back at the fastest pulse rate: 146 checks, 0 failed. The flow's slack is not built yet.
+   * - R3
+     - Merged below and droop edges stall the integral, and the output cycles without end at ff_cold.
+     - serious
+     - One request flop per edge, served one at a time. P is held during droop. Above is masked until the release pulse has ended.
+     - ``load_step`` prints ``ripple_5ma_mv``. See `Results at tt`_.
+   * - R4
+     - A comparator whose first stage swings from a rail is too slow for the ripple budget.
+     - serious
+     - First stage clamped. Ripple budget redone as window plus Iu·tw/C.
+     - ``comparator`` bench prints the window delay at 0.45 mV/ns on its input, and ``function`` prints ``ripple_mv``.
+   * - R5
+     - Wake-up misses 1.5 µs at ss_hot and 1.5 V at ff_cold.
+     - serious
+     - Flat thresholds, P doubling on ticks during droop, bias ready from the bias itself.
+     - ``wakeup`` bench. See `Results at tt`_.
+   * - R6
+     - Undershoot at ss_hot near 200 mV with the droop comparator swinging from a rail.
+     - serious
+     - Droop comparator clamped, tail 20 µA, path budget 8 ns.
+     - ``load_step`` prints ``undershoot_mv``; ``comparator`` prints ``droop_ns``.
+   * - R7
+     - Leaving reset on a CLK count lets a partly biased comparator fire a false droop, and a stopped CLK holds the regulator off.
+     - moderate
+     - Reset ends on the bias's READY.
+     - ``wakeup`` (bias and controller start in one run). The wake-up run with CLK held low is in `CLK stopped`_.
+   * - R8
+     - The light bench starting from 0 V runs 15 to 20 µs.
+     - moderate
+     - The no-load phase starts from an initial condition at 1.4 V.
+     - CPU time in `Simulation time`_.
+   * - R9
+     - The CPU budget left out the planted faults.
+     - moderate
+     - Faults aimed at short benches. No fault is built yet.
+     - Wall time of ``signoff run`` in `Simulation time`_.
+   * - R10
+     - A window path through the event pulse adds about 7 ns and the ripple reaches 60 mV.
+     - serious
+     - I + 1 and I - 1 are formed ahead and a pending request selects one at once. The pulse only commits it.
+     - Icarus step test checks the code shown 10.6 ns after each edge; ``function`` prints ``ripple_mv``.
+   * - R11
+     - The watchdog steps I a second time while the output returns slowly from above the window.
+     - serious
+     - The first above tick waits four whole CLK cycles. Ticks also need two agreeing CLK samples of the comparator level.
+     - The load sweep across one unit at ff_cold and ss_hot is not built yet and is listed as pending.
+   * - R12
+     - The LO-to-droop spacing had no mismatch budget.
+     - serious
+     - Droop pair of four times the window pair's area.
+     - ``sense`` prints ``droop_gap_mv`` over 30 samples.
+   * - R13
+     - One eighth of a high unit falls under the minimum width.
+     - moderate
+     - Both banks at L = 0.3 µm, low unit one finger of 0.6 µm, high unit eight such fingers.
+     - ``switch`` bench at tt: 130.3 µA and 16.30 µA at 0.22 V across, ratio 7.996.
+   * - R14
+     - A load release drives the output toward VIN for microseconds.
+     - serious
+     - Consecutive above ticks remove 1, 2, 4, 8 and 16 units, one unit a pulse.
+     - ``load_step`` prints ``overshoot_mv`` and ``release_ns``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+   * - 1
+     - After a droop at ff_cold, an above edge inside the ignore interval is dropped. Two units then feed 1.5 mA into 1 mA and the output climbs past 1.5 V before a watchdog tick.
+     - serious
+     - The above request is masked while droop is high and until the release pulse has ended. An above level still high when the mask ends gives a rising edge into the request flop, so it is counted.
+     - Icarus step test: "above still high when the droop mask ends" (counted) and "above pulse inside the mask" (ignored), both passed.
+   * - 2
+     - With CLK stopped, P never doubles and RANGE is never synchronised, so the regulator does not regulate in every case although the port table promised it.
+     - moderate
+     - CLK must run whenever EN is high. The port table and the datasheet say so, and no document claims regulation without CLK.
+     - `CLK stopped`_ records a wake-up run with CLK held low.
