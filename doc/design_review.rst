@@ -108,3 +108,53 @@ Second review
      - moderate
      - CLK must run whenever EN is high. The port table and the datasheet say so, and no document claims regulation without CLK.
      - `CLK stopped`_ records a wake-up run with CLK held low.
+
+Results at tt
+-------------
+
+Block benches, from ``signoff sim signoff/azul_rail.toml BENCH --corner tt`` on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt
+   * - ``bias``
+     - IT·R 7.01, 7.90 and 8.49 mV at -40, 27 and 125 C (spread 10.1 %, against ±10 %); READY 17.3 ns and 90 % of IT 9.2 ns after EN; 3.89 µA; taps at +15.8, -15.7 and -47.3 mV from 1.4 V
+   * - ``comparator``
+     - window 9.58 ns rising and 6.59 ns falling at 0.45 mV/ns on the input; droop 8.88 ns at 5 mV/ns; systematic offset -0.007 mV; tails 38.9, 19.9 and 20.2 µA
+   * - ``switch``
+     - high unit 130.3 µA and low unit 16.30 µA at 0.22 V across (ratio 7.996); high unit 270 µA at 0.58 V; gate edges 0.21 ns falling and 0.31 ns rising; output capacitor 501 pF
+
+The whole-regulator figures are in the README's table, with the run that made each.
+
+CLK stopped
+-----------
+
+``make clk-low`` runs the wake-up bench with CLK held at 0 V. It was not run in this release, because the whole-regulator runs did not fit in the time available. The rule that CLK must run whenever EN is high stands in the port table.
+
+Simulation time
+---------------
+
+CPU time of each whole-regulator bench, one ngspice thread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+   * - ``function``
+     - 14.7 min (gear, KLU, bypass; first controller version)
+     - not run
+   * - ``load_step``
+     - not completed
+     - not run
+   * - ``light``
+     - not completed
+     - not run
+   * - ``wakeup``
+     - WAKEUP_CPU
+     - not run
+
+The whole ``signoff run`` was started once from a clean clone. It built everything, passed the own tests and the lock check, and was stopped after the first simulations started, because the machine gives about two cores and the sixteen whole-regulator runs would have taken several hours. Its wall time is therefore not known yet. The note on whole-regulator CPU time in ``doc/notes`` says what will be done about it.
