@@ -18,8 +18,8 @@ Rrange range_src range 1k
 Vclk clk_src 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clk_src clk 1k
 
-* Load 2 mA from the start, so the output starts at 0 V
-Iload vout 0 PWL(0 0 10n 2m)
+* Wake up unloaded, then step the load to 2 mA
+Iload vout 0 PWL(0 0 1u 0 1.01u 2m)
 
 xrail vin 0 vout vref en range clk azul_rail
 

@@ -18,10 +18,10 @@ module azul_controller (
     logic rst_n;
     assign rst_n = en & ready;
 
-    // Integral code, droop step in units of eight, above-tick step
+    // Integral code, last row that a droop fills, above-tick exponent
     logic [6:0] code;
-    logic [3:0] step8;
-    logic [4:0] tick_step;
+    logic [2:0] step_last_row;
+    logic [2:0] tick_exp;
     logic [3:0] burst_left;
     logic       bank;
 
@@ -166,27 +166,27 @@ module azul_controller (
 
     always_ff @(negedge pulse or negedge rst_n)
         if (!rst_n) begin
-            code       <= 7'd0;
-            step8      <= 4'd1;
-            tick_step  <= 5'd1;
-            burst_left <= 4'd0;
+            code          <= 7'd0;
+            step_last_row <= 3'd0;
+            tick_exp      <= 3'd0;
+            burst_left    <= 4'd0;
         end else begin
             code <= code_next;
 
             // Double the droop step on a tick during droop, else follow I + 1
             if (droop_level) begin
-                if (serve_tick_below) step8 <= step8[3] ? 4'd8 : {step8[2:0], 1'b0};
+                if (serve_tick_below) step_last_row <= step_last_row[2] ? 3'd7 : {step_last_row[1:0], 1'b1};
             end else if (window_event) begin
-                step8 <= (code_next > 7'd7) ? 4'd8 : code_next[3:0] + 4'd1;
+                step_last_row <= (code_next > 7'd7) ? 3'd7 : code_next[2:0];
             end
 
             // Consecutive above ticks remove 1, 2, 4, 8 and 16 units, one a pulse
             if (serve_droop | serve_below | serve_above) begin
-                tick_step  <= 5'd1;
+                tick_exp   <= 3'd0;
                 burst_left <= 4'd0;
             end else if (serve_tick_above) begin
-                tick_step  <= tick_step[4] ? tick_step : {tick_step[3:0], 1'b0};
-                burst_left <= {|tick_step[4], |tick_step[4:3], |tick_step[4:2], |tick_step[4:1]};
+                tick_exp   <= tick_exp[2] ? tick_exp : tick_exp + 3'd1;
+                burst_left <= {tick_exp[2], tick_exp >= 3'd3, tick_exp >= 3'd2, tick_exp != 3'd0};
             end else if (serve_burst) begin
                 burst_left <= burst_left - 4'd1;
             end
@@ -207,7 +207,8 @@ module azul_controller (
 
     always_comb
         for (int r = 0; r < 8; r++) begin
-            row_full[r]  = (row > 4'(r)) | (droop & (step8 > 4'(r)));
+            row_full[r]  = (row > 4'(r)) | (droop & (step_last_row >= 3'(r)));
+
             row_part[r]  = (row == 4'(r));
             column_on[r] = (column > 3'(r));
         end
