@@ -10,8 +10,8 @@ Ren en_src en 1k
 Vhi hi_src 0 {vdd}
 Rhi hi_src hi 1k
 
-* Ramp the output up through the upper edge, then down through droop
-Vout vout_src 0 PWL(0 1.4 2u 1.4 4.8u 1.47 5.4u 1.47 12.2u 1.30)
+* Ramp the output from below the window up through the upper edge, then down through droop
+Vout vout_src 0 PWL(0 1.33 2u 1.33 6u 1.48 6.4u 1.48 11.2u 1.30)
 Rout vout_src vout 10
 
 xbias vin 0 en nb pb ready azul_bias
@@ -34,7 +34,7 @@ xload_droop3 droop 0 0 vin vin load_droop3 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vout) v(above) v(below) v(droop) v(vin)
-tran 1n 12.2u 0 5n
+tran 1n 11.2u 0 5n
 
 * Mark every measure as missing until it succeeds
 let above_at = -1e99
@@ -44,8 +44,8 @@ let droop_at = -1e99
 * Find where each output rises, at half the supply
 let half = v(vin)[0]/2
 meas tran above_time when v(above)=$&half rise=1 from=2u
-meas tran below_time when v(below)=$&half rise=1 from=5.4u
-meas tran droop_time when v(droop)=$&half rise=1 from=5.4u
+meas tran below_time when v(below)=$&half rise=1 from=6.4u
+meas tran droop_time when v(droop)=$&half rise=1 from=6.4u
 meas tran above_at find v(vout) at=above_time
 meas tran below_at find v(vout) at=below_time
 meas tran droop_at find v(vout) at=droop_time
