@@ -49,5 +49,5 @@ if vout_max > -1e30
     echo "ripple_mv = $&ripple_mv"
   end
 end
-rusage cputime
+rusage time
 .endc

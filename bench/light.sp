@@ -64,5 +64,5 @@ if light_mean > -1e30
     echo "error_pct = $&error_pct"
   end
 end
-rusage cputime
+rusage time
 .endc

@@ -93,5 +93,5 @@ if release_last > -1e30
   let release_ns = (release_last - 3.8e-6)*1e9
   echo "release_ns = $&release_ns"
 end
-rusage cputime
+rusage time
 .endc

@@ -63,5 +63,5 @@ if below_at > -1e30
     echo "droop_gap_mv = $&droop_gap_mv"
   end
 end
-rusage cputime
+rusage time
 .endc

@@ -77,5 +77,5 @@ if bias_up > -1e30
   let bias_up_ns = (bias_up - 20e-9)*1e9
   echo "bias_up_ns = $&bias_up_ns"
 end
-rusage cputime
+rusage time
 .endc
