@@ -14,6 +14,7 @@ module azul_controller (
 );
 
     localparam int PULSE_CELLS = 15;
+    localparam int SETTLE_CELLS = 3;
 
     logic rst_n;
     assign rst_n = en & ready;
@@ -26,20 +27,22 @@ module azul_controller (
     logic       bank;
 
     // Event pulse and the request that it serves
-    logic pulse;
+    logic pulse, pulse_early, serving;
     logic serve_range, serve_droop, serve_below, serve_tick_below;
     logic serve_above, serve_tick_above, serve_burst, serve_release, droop_level;
 
-    // Requests, one flop each, cleared in reset or while the pulse serves them
+    // Requests, one flop each, cleared in reset or while the pulse serves them.
+    // The serve flags of the previous pulse are still set when the next pulse
+    // rises, so every use of them waits until the capture has settled.
     logic req_below, req_above, req_droop, req_tick_below, req_tick_above, req_release;
     logic clr_below, clr_above, clr_droop, clr_tick_below, clr_tick_above, clr_release, clr_real_event;
 
-    assign clr_below      = ~rst_n | (pulse & serve_below);
-    assign clr_above      = ~rst_n | (pulse & serve_above);
-    assign clr_droop      = ~rst_n | (pulse & serve_droop);
-    assign clr_tick_below = ~rst_n | (pulse & serve_tick_below);
-    assign clr_tick_above = ~rst_n | (pulse & serve_tick_above);
-    assign clr_release    = ~rst_n | (pulse & serve_release);
+    assign clr_below      = ~rst_n | (serving & serve_below);
+    assign clr_above      = ~rst_n | (serving & serve_above);
+    assign clr_droop      = ~rst_n | (serving & serve_droop);
+    assign clr_tick_below = ~rst_n | (serving & serve_tick_below);
+    assign clr_tick_above = ~rst_n | (serving & serve_tick_above);
+    assign clr_release    = ~rst_n | (serving & serve_release);
 
     always_ff @(posedge below or posedge clr_below)
         if (clr_below) req_below <= 1'b0;
@@ -55,7 +58,7 @@ module azul_controller (
     // raises a request. The release request is set on the rising droop edge,
     // so the mask has no gap when droop falls.
     logic above_seen;
-    assign above_seen = above & ~droop & ~req_release & ~(pulse & serve_release);
+    assign above_seen = above & ~droop & ~req_release & ~(serving & serve_release);
 
     always_ff @(posedge droop or posedge clr_release)
         if (clr_release) req_release <= 1'b0;
@@ -75,9 +78,11 @@ module azul_controller (
     logic [2:0] quiet;
     logic real_event, burst_active;
 
-    assign real_event     = pulse & (serve_below | serve_above | serve_droop);
+    assign real_event     = serving & (serve_below | serve_above | serve_droop);
     assign clr_real_event = ~rst_n | real_event;
-    assign burst_active = |burst_left;
+    // A tick's remaining units are removed only while the output is still
+    // above the window, so a burst stops once the output has come back
+    assign burst_active = |burst_left & above;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -116,7 +121,11 @@ module azul_controller (
 
     // Event pulse: a ring of kit delay cells, high and low for one line delay.
     // Reset holds the ring still, so it never starts from an unknown state.
-    azul_delay_line #(.CELLS(PULSE_CELLS)) pulse_line (.in(rst_n & pending & ~pulse), .out(pulse));
+    azul_delay_line #(.CELLS(PULSE_CELLS), .EARLY(SETTLE_CELLS)) pulse_line (
+        .in(rst_n & pending & ~pulse), .early(pulse_early), .out(pulse));
+
+    // Serve from a few cells after the rising edge until the falling edge
+    assign serving = pulse & ~pulse_early;
 
     // Capture on the rising edge
     always_ff @(posedge pulse or negedge rst_n)
@@ -146,8 +155,8 @@ module azul_controller (
     logic serve_raise, serve_lower, step_up, step_down;
     assign serve_raise = serve_droop | serve_below | serve_tick_below;
     assign serve_lower = serve_above | serve_tick_above | serve_burst;
-    assign step_up     = pulse ? serve_raise : !range_change && raise_req;
-    assign step_down   = pulse ? serve_lower : !range_change && !raise_req && lower_req;
+    assign step_up     = serving ? serve_raise : !range_change && raise_req;
+    assign step_down   = serving ? serve_lower : !range_change && !raise_req && lower_req;
 
     // Form I + 1 and I - 1 ahead, saturating at 64 and 0
     logic [6:0] code_up, code_down, shown, rescaled, code_next;
@@ -221,9 +230,11 @@ endmodule
 
 // Chain of kit delay cells, kept through synthesis
 module azul_delay_line #(
-    parameter int CELLS = 15
+    parameter int CELLS = 15,
+    parameter int EARLY = 3
 ) (
     input  logic in,
+    output logic early,
     output logic out
 );
     logic [CELLS:0] tap;
@@ -233,7 +244,8 @@ module azul_delay_line #(
         sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(tap[i]), .X(tap[i + 1]));
     end
 
-    assign out = tap[CELLS];
+    assign early = tap[EARLY];
+    assign out   = tap[CELLS];
 endmodule
 
 // Flop that takes a given value while load is high

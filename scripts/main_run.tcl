@@ -12,9 +12,20 @@ set in [open $bench]
 set lines [split [read $in] \n]
 close $in
 set body {}
+set tran {}
+set in_control 0
 foreach line [lrange $lines 1 end] {
-    if {[string match .control* $line]} break
-    lappend body $line
+    if {[string match .control* $line]} {
+        set in_control 1
+    } elseif {!$in_control} {
+        lappend body $line
+    } elseif {[string match "tran *" $line]} {
+        set tran $line
+    }
+}
+if {$tran eq ""} {
+    puts stderr "error: $bench has no tran line"
+    exit 1
 }
 
 # Save the output, the code and the load
@@ -44,7 +55,7 @@ foreach line $body {
 }
 lappend deck ".control" "set num_threads=1" \
     "save v(vout) @iload\[current\] [join $units]" \
-    "tran 1n 2.5u 0 5n" \
+    $tran \
     "let code = $code" \
     "let load_ma = @iload\[current\]*1e3" \
     "set wr_singlescale" \
@@ -55,9 +66,16 @@ set out [open $outdir/$name.sp w]
 puts $out [join $deck \n]
 close $out
 
-# Run ngspice, then plot
-puts "main run: simulating the whole regulator at tt (several CPU-minutes)"
-exec ngspice -b $outdir/$name.sp > $outdir/$name.log 2>@ stderr
+# Run ngspice in its folder, whose .spiceinit selects the kit's binning
+# by finger width; without it multi-finger switches pick a wrong model bin
+set init [open $outdir/.spiceinit w]
+puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+close $init
+puts "main run: simulating the whole regulator at tt (about 15 CPU-minutes)"
+set here [pwd]
+cd $outdir
+exec ngspice -b $name.sp > $name.log 2>@ stderr
+cd $here
 if {![file exists $outdir/$name.txt]} {
     puts stderr "error: ngspice wrote no waveforms, see $outdir/$name.log"
     exit 1
