@@ -74,7 +74,7 @@ module azul_controller (
     azul_load_flop range_stage2 (.clk(clk), .d(range_meta), .load(~rst_n), .value(range_hi), .q(range_sync));
 
     // Watchdog on CLK
-    logic below_meta, below_sync, above_meta, above_sync;
+    logic below_meta, above_meta;
     logic [2:0] quiet;
     logic real_event, burst_active;
 
@@ -87,14 +87,10 @@ module azul_controller (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             below_meta <= 1'b0;
-            below_sync <= 1'b0;
             above_meta <= 1'b0;
-            above_sync <= 1'b0;
         end else begin
             below_meta <= below;
-            below_sync <= below_meta;
             above_meta <= above;
-            above_sync <= above_meta;
         end
 
     // Count whole CLK cycles since the last comparator event
@@ -102,15 +98,17 @@ module azul_controller (
         if (clr_real_event)     quiet <= 3'd0;
         else if (quiet != 3'd4) quiet <= quiet + 3'd1;
 
-    // Tick below after one quiet cycle, above after four. Both samples must
-    // agree, so a level that has already cleared never raises a tick.
+    // Tick below after one quiet cycle, above after four. The comparator
+    // must be outside at this edge and the last one, so a level that has
+    // already cleared never raises a tick. The live level is sampled here on
+    // purpose: a flop that resolves late only delays the request.
     always_ff @(posedge clk or posedge clr_tick_below)
-        if (clr_tick_below)                                  req_tick_below <= 1'b0;
-        else if (below_meta && below_sync && quiet != 3'd0) req_tick_below <= 1'b1;
+        if (clr_tick_below)                             req_tick_below <= 1'b0;
+        else if (below && below_meta && quiet != 3'd0) req_tick_below <= 1'b1;
 
     always_ff @(posedge clk or posedge clr_tick_above)
-        if (clr_tick_above)                                                req_tick_above <= 1'b0;
-        else if (above_meta && above_sync && quiet == 3'd4 && !burst_active) req_tick_above <= 1'b1;
+        if (clr_tick_above)                                           req_tick_above <= 1'b0;
+        else if (above && above_meta && quiet == 3'd4 && !burst_active) req_tick_above <= 1'b1;
 
     // Serve one request a pulse: rescale, then raises, then lowers
     logic range_change, raise_req, lower_req, pending;

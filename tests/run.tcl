@@ -31,21 +31,23 @@ proc run {args} {
     return [list 0 $output]
 }
 
-# Step the controller code in Icarus
-puts "test: controller steps in Icarus"
-lassign [run iverilog -g2012 -o $outdir/tb_steps tests/controller/tb_steps.sv \
-    tests/controller/kit_cells.v rtl/azul_controller.sv] status output
-if {$status} {
-    report controller_steps 0 "iverilog: $output"
-} else {
-    lassign [run vvp -n $outdir/tb_steps] status output
+# Step the controller code in Icarus, then run it around a behavioural regulator
+foreach bench {tb_steps tb_plant} {
+    puts "test: controller $bench in Icarus"
+    lassign [run iverilog -g2012 -o $outdir/$bench tests/controller/$bench.sv \
+        tests/controller/kit_cells.v rtl/azul_controller.sv] status output
+    if {$status} {
+        report controller_$bench 0 "iverilog: $output"
+        continue
+    }
+    lassign [run vvp -n $outdir/$bench] status output
     foreach line [split $output \n] {
-        if {[string match FAIL* $line]} { puts "  $line" }
+        if {[string match FAIL* $line] || [string match "$bench:*" $line]} { puts "  $line" }
     }
     if {[regexp {(\d+) passed, (\d+) failed} $output -> passed fails]} {
-        report controller_steps [expr {$fails == 0 && $passed > 0}] "$passed passed, $fails failed"
+        report controller_$bench [expr {$fails == 0 && $passed > 0}] "$passed passed, $fails failed"
     } else {
-        report controller_steps 0 "no summary line"
+        report controller_$bench 0 "no summary line"
     }
 }
 
