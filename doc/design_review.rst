@@ -29,7 +29,7 @@ Plan review
      - Merged below and droop edges stall the integral, and the output cycles without end at ff_cold.
      - serious
      - One request flop per edge, served one at a time. P is held during droop. Above is masked until the release pulse has ended.
-     - ``load_step`` prints ``ripple_5ma_mv``. See `Results at tt`_.
+     - ``load_step`` prints ``ripple_5ma_mv``. See `Results at tt`_. The Icarus plant test checks that no droop fires in steady state at 2 mA.
    * - R4
      - A comparator whose first stage swings from a rail is too slow for the ripple budget.
      - serious
@@ -68,8 +68,8 @@ Plan review
    * - R11
      - The watchdog steps I a second time while the output returns slowly from above the window.
      - serious
-     - The first above tick waits four whole CLK cycles. Ticks also need two agreeing CLK samples of the comparator level.
-     - The load sweep across one unit at ff_cold and ss_hot is not built yet and is listed as pending.
+     - The first above tick waits four whole CLK cycles. A tick also needs the comparator outside at the CLK edge that raises it and at the edge before, so a level that has already cleared never steps I.
+     - The Icarus plant test runs the controller around a behavioural regulator and fails on more than two codes or any droop in steady state at 2 mA (it printed codes 9 to 10, no droop). The load sweep across one unit at ff_cold and ss_hot on transistors is not built yet and is listed as pending.
    * - R12
      - The LO-to-droop spacing had no mismatch budget.
      - serious
