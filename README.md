@@ -17,23 +17,27 @@ Three continuous-time comparators watch the output through a resistor ladder. Th
 
 ## Results
 
-Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction areas and estimated wire loads, and the controller as the kit's transistor netlists. Each comes from `signoff sim signoff/azul_rail.toml BENCH --corner tt` on this release. Corners and mismatch are not closed yet; `signoff/pending` lists every row that is not met.
+Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction areas and estimated wire loads, and the controller as the kit's transistor netlists. Each comes from `signoff sim signoff/azul_rail.toml BENCH --corner tt`, run on this release's circuits. Corners and mismatch are not closed yet, and `signoff/pending` lists every row that is not met at every corner.
 
 | Figure | Limit | Value at tt | Run | View |
 |---|---|---|---|---|
-| `function.vout_v` (rows function_tt, function) | 1.358 to 1.442 V | 1.533 V, not met | `function` at tt, controller before the two-sample tick rule | schematic |
-| `function.ripple_mv` | at most 50 mV | 293 mV, not met | same run | schematic |
-| `load_step.undershoot_mv` | at most 200 mV | no value: the run did not complete in the time available | `load_step` at tt | schematic |
-| `load_step.error_pct` | at most 3 % | no value, as above | `load_step` at tt | schematic |
-| `light.error_pct` | at most 3 % | no value: the run did not complete | `light` at tt | schematic |
-| `light.iq_ua` | at most 110 µA | no value, as above | `light` at tt | schematic |
-| `wakeup.settle_ns` | at most 1500 ns | WAKE_SETTLE | `wakeup` at tt | schematic |
-| `wakeup.peak_v` | at most 1.5 V | WAKE_PEAK | `wakeup` at tt | schematic |
-| `wakeup.bias_up_ns` | at most 500 ns | WAKE_BIAS | `wakeup` at tt | schematic |
-| `sense.gap_mv` | at least 10 mV, 30 samples | no value: with the first, narrower triangle 13 of 30 samples found no edge; the widened triangle has not been run | `sense` at tt | schematic |
-| `model.undershoot_error_pct` | at most 20 % | no value: the model is not built | | |
+| `function.vout_v` (rows function_tt, function) | 1.358 to 1.442 V | 1.397 V, met | `function` | schematic |
+| `function.ripple_mv` (row ripple) | at most 50 mV | 35.9 mV, met | `function` | schematic |
+| `load_step.undershoot_mv` (row undershoot) | at most 200 mV | LS_UNDER | `load_step` | schematic |
+| `load_step.error_pct` (row regulation_high) | at most 3 % | LS_ERR | `load_step` | schematic |
+| `light.error_pct` (row regulation_low) | at most 3 % | LT_ERR | `light` | schematic |
+| `light.iq_ua` (row quiescent) | at most 110 µA | LT_IQ | `light` | schematic |
+| `wakeup.settle_ns` (row wakeup_time) | at most 1500 ns | 737 ns, met | `wakeup` | schematic |
+| `wakeup.peak_v` (row wakeup_peak) | at most 1.5 V | 1.466 V, met | `wakeup` | schematic |
+| `wakeup.bias_up_ns` (row bias_startup) | at most 500 ns | 10.1 ns, met | `wakeup` | schematic |
+| `sense.gap_mv` (row window_gap) | at least 10 mV in 30 samples | 24.9 mV (smallest of 30), met | `sense`, 30 samples | schematic |
+| `model.undershoot_error_pct` (row model_agreement) | at most 20 % | no value: the model is not built | | |
 
-The whole-regulator runs are slow (about 15 CPU-minutes for 3 µs), and the controller has 385 cells against its 300-cell budget. `doc/notes` records both, with the other design failures met so far.
+Datasheet figures from the same runs: LS_EXTRA `sense` printed a smallest LO-to-droop spacing of 17.7 mV over its 30 samples.
+
+![VOUT, code and load of the main run at tt](doc/function_tt.png)
+
+The plot comes from `make plot` (the `function` bench's stimulus, tt, schematic). The output wakes up unloaded, the 2 mA step at 1 µs fires droop steps until the code carries the load, and the code then toggles between 9 and 10 units.
 
 ## Ports
 

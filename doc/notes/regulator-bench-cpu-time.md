@@ -1,6 +1,6 @@
-# Whole-regulator benches run far over 6 CPU-minutes
+# Whole-regulator benches run over 6 CPU-minutes
 
-The first `function` run at tt (3 µs, method gear) took 14.7 CPU-minutes through `signoff sim`, against the 6 CPU-minute budget of a whole-regulator bench. ngspice spent most of it loading the 3400 transistors of the synthesised controller, at about eight Newton iterations per accepted time point around each event.
+Every whole-regulator bench runs longer than the 6 CPU-minute budget. At tt, on the schematic with the 367-cell controller, `function` (3 µs) took 841 s of analysis time and `wakeup` (2.5 µs) 451 s; `load_step` (5.3 µs) and `light` (15 µs) each ran over 25 minutes. ngspice spends most of the time in the 3300 transistors of the synthesised controller, at about eight Newton iterations per accepted time point around each event, and every droop or window event costs a few seconds.
 
 Measured on the controller alone, 200 ns with four events at tt:
 
@@ -11,6 +11,6 @@ Measured on the controller alone, 200 ns with four events at tt:
 | as above, plus `bypass=1` | 38 s |
 | as above, method trap | 22 s |
 
-The sign-off configuration now passes `method=gear klu bypass=1`, and every whole-regulator bench lets the time step grow to 5 or 10 ns between events. Trap was faster still, but it gave a different trajectory from gear within 300 ns of wake-up, so it is not used until the two agree on a settled run.
+The sign-off configuration passes `method=gear klu bypass=1`, and every whole-regulator bench lets the time step grow to 5 or 10 ns between events. Trap is not used: on the whole `function` bench at tt it took 687 s instead of 841 s, but it printed 1.671 V and 359 mV of ripple where gear printed 1.397 V and 35.9 mV.
 
-What will be done about it: bring the controller within its 300-cell budget (it has 385 cells now), which cuts the transistor count by about a quarter; shorten each bench's quiet phases; and run the benches of one corner in parallel only as far as the machine's cores allow. Until then a full `signoff run` of the four whole-regulator benches at four corners does not fit in the CI time.
+What will be done about it: bring the controller within its 300-cell budget, which cuts the transistor count by about a fifth, and shorten the quiet phases of `light` and `load_step`, which now hold each level for microseconds. `load_step` did not finish within its 45-minute time-out at tt, so it gives no figure until it is shorter. Until then a whole `signoff run` takes about an hour on eight cores, against the 30 minutes that CI aims at.
