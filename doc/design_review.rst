@@ -131,7 +131,9 @@ The whole-regulator figures are in the README's table, with the run that made ea
 CLK stopped
 -----------
 
-``make clk-low`` runs the wake-up bench with CLK held at 0 V. It was not run in this release, because the whole-regulator runs did not fit in the time available. The rule that CLK must run whenever EN is high stands in the port table.
+``make clk-low`` runs the ``wakeup`` bench at tt with CLK held at 0 V. Read off the waveform file that it writes, the output last left the 3 % band 827 ns after EN, peaked at 1.414 V, and then toggled between codes 4 and 5 with 38 mV peak to peak. Without CLK, P stays at 8 units, so the output took about 500 ns to reach the droop edge instead of doubling its way there. This holds at tt only and proves no more than that; RANGE is never synchronised without CLK, so the rule that CLK must run whenever EN is high stands in the port table.
+
+.. image:: wakeup_clk_low_tt.png
 
 Simulation time
 ---------------
