@@ -39,7 +39,7 @@ Plan review
      - Wake-up misses 1.5 µs at ss_hot and 1.5 V at ff_cold.
      - serious
      - Flat thresholds, P doubling on ticks during droop, bias ready from the bias itself.
-     - ``wakeup`` bench. See `Results at tt`_.
+     - ``wakeup`` bench. See `Results at tt`_: met at tt and ss_hot; at ff_cold the peak reached 1.860 V, which is open.
    * - R6
      - Undershoot at ss_hot near 200 mV with the droop comparator swinging from a rail.
      - serious
@@ -126,7 +126,38 @@ Block benches, from ``signoff sim signoff/azul_rail.toml BENCH --corner tt`` on 
    * - ``switch``
      - high unit 130.3 µA and low unit 16.30 µA at 0.22 V across (ratio 7.996); high unit 270 µA at 0.58 V; gate edges 0.21 ns falling and 0.31 ns rising; output capacitor 501 pF
 
-The whole-regulator figures are in the README's table, with the run that made each.
+Whole regulator, from the same ``signoff run``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``function``
+     - 1.397 V, 35.9 mV ripple
+     - 1.372 V, 118 mV
+     - 1.553 V, 0.005 mV (bias not started correctly)
+     - 1.406 V, 179 mV
+   * - ``wakeup``
+     - 737 ns, 1.466 V peak, bias 10.1 ns
+     - 1239 ns, 1.462 V, bias 14.4 ns
+     - no settling, 1.521 V, bias 56.2 ns
+     - 1514 ns, 1.860 V peak, bias 6.9 ns
+   * - ``load_step``
+     - time-out
+     - undershoot 185 mV, error 2.09 %, 5 mA ripple 58.2 mV, overshoot 199 mV, no settling within 1.5 µs of the release
+     - undershoot -33 mV, error 11.7 %
+     - time-out
+   * - ``sense`` (30 samples)
+     - gap at least 24.9 mV, LO to droop at least 17.7 mV
+     - 28.5 mV, 20.1 mV
+     - no edge found in any sample
+     - 23.0 mV, 16.3 mV
+
+The smallest LO-to-droop spacing at ff_cold, 16.3 mV, is to be compared with the dip under LO after a below event at ff_cold, which has not been measured yet.
 
 CLK stopped
 -----------
@@ -138,7 +169,7 @@ CLK stopped
 Simulation time
 ---------------
 
-CPU time of each whole-regulator bench, one ngspice thread:
+Analysis time printed by ngspice (``rusage time``) in the whole ``signoff run`` of this release, one ngspice thread each, schematic. Loading the netlist adds about 12 s to each run. Every bench is far over the 6 CPU-minute budget; the note on whole-regulator CPU time in ``doc/notes`` says what will be done about it.
 
 .. list-table::
    :header-rows: 1
@@ -147,16 +178,16 @@ CPU time of each whole-regulator bench, one ngspice thread:
      - tt
      - ss_hot
    * - ``function``
-     - 14.7 min (gear, KLU, bypass; first controller version)
-     - not run
+     - 916 s
+     - 965 s
    * - ``load_step``
-     - not completed
-     - not run
+     - not finished within the 45-minute time-out
+     - 1941 s
    * - ``light``
-     - not completed
-     - not run
+     - not finished within the 45-minute time-out
+     - 1571 s
    * - ``wakeup``
-     - WAKEUP_CPU
-     - not run
+     - 443 s
+     - 388 s
 
-The whole ``signoff run`` was started once from a clean clone. It built everything, passed the own tests and the lock check, and was stopped after the first simulations started, because the machine gives about two cores and the sixteen whole-regulator runs would have taken several hours. Its wall time is therefore not known yet. The note on whole-regulator CPU time in ``doc/notes`` says what will be done about it.
+The whole ``.ci/run`` (install, build, own tests and ``signoff run`` with six simulations at once on an eight-core machine) took 87 minutes of wall time, 420 CPU-minutes, from a clean clone. ``signoff run`` alone reported 5232 s for its spec group. It ended ``SIGNOFF OPEN``, with every failed row in ``signoff/pending``. The 30-minute aim is missed; the note on whole-regulator CPU time says what will be done about it.

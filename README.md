@@ -17,23 +17,23 @@ Three continuous-time comparators watch the output through a resistor ladder. Th
 
 ## Results
 
-Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction areas and estimated wire loads, and the controller as the kit's transistor netlists. Each comes from `signoff sim signoff/azul_rail.toml BENCH --corner tt`, run on this release's circuits. Corners and mismatch are not closed yet, and `signoff/pending` lists every row that is not met at every corner.
+Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction areas and estimated wire loads, and the controller as the kit's transistor netlists. Each comes from the whole `signoff run` that `.ci/run` made on this release's circuits, 87 minutes from a clean clone, which ended `SIGNOFF OPEN`. Corners and mismatch are not closed yet, and `signoff/pending` lists every row that is not met at every corner.
 
 | Figure | Limit | Value at tt | Run | View |
 |---|---|---|---|---|
 | `function.vout_v` (rows function_tt, function) | 1.358 to 1.442 V | 1.397 V, met | `function` | schematic |
 | `function.ripple_mv` (row ripple) | at most 50 mV | 35.9 mV, met | `function` | schematic |
-| `load_step.undershoot_mv` (row undershoot) | at most 200 mV | LS_UNDER | `load_step` | schematic |
-| `load_step.error_pct` (row regulation_high) | at most 3 % | LS_ERR | `load_step` | schematic |
-| `light.error_pct` (row regulation_low) | at most 3 % | LT_ERR | `light` | schematic |
-| `light.iq_ua` (row quiescent) | at most 110 µA | LT_IQ | `light` | schematic |
+| `load_step.undershoot_mv` (row undershoot) | at most 200 mV | no value: the run did not finish within its 45-minute time-out | `load_step` | schematic |
+| `load_step.error_pct` (row regulation_high) | at most 3 % | no value, as above | `load_step` | schematic |
+| `light.error_pct` (row regulation_low) | at most 3 % | no value: the run did not finish within its 45-minute time-out | `light` | schematic |
+| `light.iq_ua` (row quiescent) | at most 110 µA | no value, as above | `light` | schematic |
 | `wakeup.settle_ns` (row wakeup_time) | at most 1500 ns | 737 ns, met | `wakeup` | schematic |
 | `wakeup.peak_v` (row wakeup_peak) | at most 1.5 V | 1.466 V, met | `wakeup` | schematic |
 | `wakeup.bias_up_ns` (row bias_startup) | at most 500 ns | 10.1 ns, met | `wakeup` | schematic |
 | `sense.gap_mv` (row window_gap) | at least 10 mV in 30 samples | 24.9 mV (smallest of 30), met | `sense`, 30 samples | schematic |
 | `model.undershoot_error_pct` (row model_agreement) | at most 20 % | no value: the model is not built | | |
 
-Datasheet figures from the same runs: LS_EXTRA `sense` printed a smallest LO-to-droop spacing of 17.7 mV over its 30 samples.
+`sense` also printed a smallest LO-to-droop spacing of 17.7 mV over its 30 samples. The other corners are in the design review; the ss_cold corner does not work yet, because the bias does not start correctly at 1.62 V and -40 C.
 
 ![VOUT, code and load of the main run at tt](doc/function_tt.png)
 
