@@ -46,11 +46,11 @@ module azul_controller (
 
     always_ff @(posedge below or posedge clr_below)
         if (clr_below) req_below <= 1'b0;
-        else                  req_below <= 1'b1;
+        else           req_below <= 1'b1;
 
     always_ff @(posedge droop or posedge clr_droop)
         if (clr_droop) req_droop <= 1'b0;
-        else                  req_droop <= 1'b1;
+        else           req_droop <= 1'b1;
 
     // Mask above from droop until the event pulse that the droop release
     // starts has ended. The release overshoot then never counts against the
@@ -62,11 +62,11 @@ module azul_controller (
 
     always_ff @(posedge droop or posedge clr_release)
         if (clr_release) req_release <= 1'b0;
-        else                    req_release <= 1'b1;
+        else             req_release <= 1'b1;
 
     always_ff @(posedge above_seen or posedge clr_above)
         if (clr_above) req_above <= 1'b0;
-        else                  req_above <= 1'b1;
+        else           req_above <= 1'b1;
 
     // Synchronise RANGE, loaded from the pin while in reset
     logic range_meta, range_sync;
@@ -80,6 +80,7 @@ module azul_controller (
 
     assign real_event     = serving & (serve_below | serve_above | serve_droop);
     assign clr_real_event = ~rst_n | real_event;
+
     // A tick's remaining units are removed only while the output is still
     // above the window, so a burst stops once the output has come back
     assign burst_active = |burst_left & above;
