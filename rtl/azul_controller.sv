@@ -216,7 +216,6 @@ module azul_controller (
     always_comb
         for (int r = 0; r < 8; r++) begin
             row_full[r]  = (row > 4'(r)) | (droop & (step_last_row >= 3'(r)));
-
             row_part[r]  = (row == 4'(r));
             column_on[r] = (column > 3'(r));
         end
