@@ -23,8 +23,8 @@ Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction
 |---|---|---|---|---|
 | `function.vout_v` (rows function_tt, function) | 1.358 to 1.442 V | 1.397 V, met | `function` | schematic |
 | `function.ripple_mv` (row ripple) | at most 50 mV | 35.9 mV, met | `function` | schematic |
-| `load_step.undershoot_mv` (row undershoot) | at most 200 mV | no value: the run did not finish within its 45-minute time-out | `load_step` | schematic |
-| `load_step.error_pct` (row regulation_high) | at most 3 % | no value, as above | `load_step` | schematic |
+| `load_step.undershoot_mv` (row undershoot) | at most 200 mV | no value in the sign-off run (45-minute time-out); 146.6 mV, met, when its deck ran again with no time-out | `load_step`, and its deck rerun by hand | schematic |
+| `load_step.error_pct` (row regulation_high) | at most 3 % | no value in the sign-off run; 1.66 %, met, in the rerun | as above | schematic |
 | `light.error_pct` (row regulation_low) | at most 3 % | no value: the run did not finish within its 45-minute time-out | `light` | schematic |
 | `light.iq_ua` (row quiescent) | at most 110 µA | no value, as above | `light` | schematic |
 | `wakeup.settle_ns` (row wakeup_time) | at most 1500 ns | 737 ns, met | `wakeup` | schematic |
@@ -33,7 +33,7 @@ Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction
 | `sense.gap_mv` (row window_gap) | at least 10 mV in 30 samples | 24.9 mV (smallest of 30), met | `sense`, 30 samples | schematic |
 | `model.undershoot_error_pct` (row model_agreement) | at most 20 % | no value: the model is not built | | |
 
-`sense` also printed a smallest LO-to-droop spacing of 17.7 mV over its 30 samples. The other corners are in the design review; the ss_cold corner does not work yet, because the bias does not start correctly at 1.62 V and -40 C.
+`sense` also printed a smallest LO-to-droop spacing of 17.7 mV over its 30 samples. The rerun of the `load_step` deck at tt (2668 s of analysis time, just under the time-out that the loaded CI machine exceeded) also printed a ripple of 133 mV at 5 mA, and after the step back to 0.5 mA an overshoot of 365 mV and 1180 ns to settle. Those datasheet figures are far from where they should be and are the next work on the loop. The other corners are in the design review; the ss_cold corner does not work yet, because the bias does not start correctly at 1.62 V and -40 C.
 
 ![VOUT, code and load of the main run at tt](doc/function_tt.png)
 
