@@ -147,7 +147,7 @@ Whole regulator, from the same ``signoff run``:
      - no settling, 1.521 V, bias 56.2 ns
      - 1514 ns, 1.860 V peak, bias 6.9 ns
    * - ``load_step``
-     - time-out; the same deck run again by hand with no time-out printed undershoot 146.6 mV, error 1.66 %, 5 mA ripple 133 mV, overshoot 365 mV, release 1180 ns
+     - time-out; the same deck run again outside sign-off with no time-out printed undershoot 146.6 mV, error 1.66 %, 5 mA ripple 133 mV, overshoot 365 mV, release 1180 ns
      - undershoot 185 mV, error 2.09 %, 5 mA ripple 58.2 mV, overshoot 199 mV, no settling within 1.5 µs of the release
      - undershoot -33 mV, error 11.7 %
      - time-out

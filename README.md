@@ -23,7 +23,7 @@ Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction
 |---|---|---|---|---|
 | `function.vout_v` (rows function_tt, function) | 1.358 to 1.442 V | 1.397 V, met | `function` | schematic |
 | `function.ripple_mv` (row ripple) | at most 50 mV | 35.9 mV, met | `function` | schematic |
-| `load_step.undershoot_mv` (row undershoot) | at most 200 mV | no value in the sign-off run (45-minute time-out); 146.6 mV, met, when its deck ran again with no time-out | `load_step`, and its deck rerun by hand | schematic |
+| `load_step.undershoot_mv` (row undershoot) | at most 200 mV | no value in the sign-off run (45-minute time-out); 146.6 mV, met, when its deck ran again outside sign-off with no time-out | `load_step`, and its deck run again outside sign-off | schematic |
 | `load_step.error_pct` (row regulation_high) | at most 3 % | no value in the sign-off run; 1.66 %, met, in the rerun | as above | schematic |
 | `light.error_pct` (row regulation_low) | at most 3 % | no value: the run did not finish within its 45-minute time-out | `light` | schematic |
 | `light.iq_ua` (row quiescent) | at most 110 µA | no value, as above | `light` | schematic |
