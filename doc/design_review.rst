@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported faults with their failing cases. The table keeps each finding, the fix that went into the design, and the run that covers it. The column "At tt" says whether that run exists in this release and what it printed at tt, from the schematic.
+The plan was reviewed before design work against the specification alone, by working concrete cases through it without simulation, and each fault was kept with its failing case. The table keeps each finding, the fix that went into the design, and the run that covers it. The last column says whether that run exists in this release and what it printed at tt, from the schematic.
 
 Plan review
 -----------
