@@ -33,7 +33,7 @@ Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction
 | `sense.gap_mv` (row window_gap) | at least 10 mV in 30 samples | 24.9 mV (smallest of 30), met | `sense`, 30 samples | schematic |
 | `model.undershoot_error_pct` (row model_agreement) | at most 20 % | no value: the model is not built | | |
 
-`sense` also printed a smallest LO-to-droop spacing of 17.7 mV over its 30 samples. The rerun of the `load_step` deck at tt (2668 s of analysis time, just under the time-out that the loaded CI machine exceeded) also printed a ripple of 133 mV at 5 mA, and after the step back to 0.5 mA an overshoot of 365 mV and 1180 ns to settle. Those datasheet figures are far from where they should be and are the next work on the loop. The other corners are in the design review; the ss_cold corner does not work yet, because the bias does not start correctly at 1.62 V and -40 C.
+`sense` also printed a smallest LO-to-droop spacing of 17.7 mV over its 30 samples. The rerun of the `load_step` deck at tt (2668 s of analysis time, just under the 45-minute time-out that the run inside sign-off exceeded) also printed a ripple of 133 mV at 5 mA, and after the step back to 0.5 mA an overshoot of 365 mV and 1180 ns to settle. Those datasheet figures are far from where they should be and are the next work on the loop. The other corners are in the design review. The ss_cold corner does not work yet, because the bias does not start correctly at 1.62 V and -40 C.
 
 ![VOUT, code and load of the main run at tt](doc/function_tt.png)
 
