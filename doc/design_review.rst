@@ -184,7 +184,7 @@ Analysis time printed by ngspice (``rusage time``) in the whole ``signoff run`` 
      - not finished within the 45-minute time-out; 2668 s when rerun alone
      - 1941 s
    * - ``light``
-     - not finished within the 45-minute time-out
+     - not finished within the 45-minute time-out; 4665 s when rerun alone, printing 82.9 µA idle current and a 9.39 % error
      - 1571 s
    * - ``wakeup``
      - 443 s

@@ -25,8 +25,8 @@ Figures at tt (tt, 1.8 V, 27 C) from the schematic, with every MOSFET's junction
 | `function.ripple_mv` (row ripple) | at most 50 mV | 35.9 mV, met | `function` | schematic |
 | `load_step.undershoot_mv` (row undershoot) | at most 200 mV | no value in the sign-off run (45-minute time-out); 146.6 mV, met, when its deck ran again outside sign-off with no time-out | `load_step`, and its deck run again outside sign-off | schematic |
 | `load_step.error_pct` (row regulation_high) | at most 3 % | no value in the sign-off run; 1.66 %, met, in the rerun | as above | schematic |
-| `light.error_pct` (row regulation_low) | at most 3 % | no value: the run did not finish within its 45-minute time-out | `light` | schematic |
-| `light.iq_ua` (row quiescent) | at most 110 µA | no value, as above | `light` | schematic |
+| `light.error_pct` (row regulation_low) | at most 3 % | no value in the sign-off run (45-minute time-out); 9.39 %, not met, when its deck ran again outside sign-off with no time-out | `light`, and its deck run again outside sign-off | schematic |
+| `light.iq_ua` (row quiescent) | at most 110 µA | no value in the sign-off run; 82.9 µA, met, in the rerun (stretch goal of 60 µA missed) | as above | schematic |
 | `wakeup.settle_ns` (row wakeup_time) | at most 1500 ns | 737 ns, met | `wakeup` | schematic |
 | `wakeup.peak_v` (row wakeup_peak) | at most 1.5 V | 1.466 V, met | `wakeup` | schematic |
 | `wakeup.bias_up_ns` (row bias_startup) | at most 500 ns | 10.1 ns, met | `wakeup` | schematic |
