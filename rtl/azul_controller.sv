@@ -70,8 +70,8 @@ module azul_controller (
 
     // Synchronise RANGE, loaded from the pin while in reset
     logic range_meta, range_sync, range_change;
-    azul_load_flop range_stage1 (.clk(clk), .d(range_hi),   .load(~rst_n), .value(range_hi), .q(range_meta));
-    azul_load_flop range_stage2 (.clk(clk), .d(range_meta), .load(~rst_n), .value(range_hi), .q(range_sync));
+    azul_load_flop range_stage1 (.clk(clk), .d(range_hi),   .load(~rst_n), .value(range_hi), .q(range_meta), .q_n());
+    azul_load_flop range_stage2 (.clk(clk), .d(range_meta), .load(~rst_n), .value(range_hi), .q(range_sync), .q_n());
     assign range_change = range_sync ^ bank;
 
     // Watchdog on CLK
@@ -194,22 +194,36 @@ module azul_controller (
     assign move_up    = serving ? step_up   : show_up;
     assign move_down  = serving ? step_down : show_down & ~show_up;
 
-    // Climb by 1 below code 8, 2 from 8, 4 from 16 and 8 from 32
-    logic [3:0] climb;
+    // Form I + 1 and I - 1 ahead, saturating at 64 and 0. Each is I with
+    // the bits flipped up to its lowest 0 or lowest 1, and both masks come
+    // from I alone. A request only selects a settled mask, so a carry never
+    // reaches the array.
+    logic [7:0] ones_below, zeros_below;
+    logic flip_up, flip_down;
+
+    assign ones_below  = {ones_below[6:0] & code, 1'b1};
+    assign zeros_below = {zeros_below[6:0] & ~code, 1'b1};
+
+    assign flip_up   = move_up & ~code[6];
+    assign flip_down = move_down & ~move_up & ~zeros_below[7];
+    assign shown     = code ^ ({7{flip_up}} & ones_below[6:0] | {7{flip_down}} & zeros_below[6:0]);
+
+    // Climb by 1 below code 8, 2 from 8, 4 from 16 and 8 from 32, in one
+    // commit, cutting a sum of 65 to 71 back to 64. The carry enters at the
+    // climb's own bit.
+    logic [3:0] climb_at;
     logic [2:0] climb_mask;
-    assign climb      = (code[6] | code[5]) ? 4'd8 : code[4] ? 4'd4 : code[3] ? 4'd2 : 4'd1;
-    assign climb_mask = {code[6] | code[5], code[6] | code[5] | code[4], code[6] | code[5] | code[4] | code[3]};
+    logic [6:0] climb_carry, climb_sum, code_climb, rescaled;
 
-    // Form I + 1 and I - 1 ahead, saturating at 64 and 0. The array only
-    // ever switches between settled values, so a carry never reaches it.
-    logic [6:0] code_up, code_down, code_climb, rescaled;
-    assign code_up   = code[6] ? code : code + 7'd1;
-    assign code_down = (code == 7'd0) ? code : code - 7'd1;
-    assign shown     = move_up ? code_up : move_down ? code_down : code;
+    assign climb_at[3] = code[6] | code[5];
+    assign climb_at[2] = ~climb_at[3] & code[4];
+    assign climb_at[1] = ~climb_at[3] & ~code[4] & code[3];
+    assign climb_at[0] = ~climb_at[3] & ~code[4] & ~code[3];
+    assign climb_mask  = {climb_at[3], climb_at[3] | climb_at[2], ~climb_at[0]};
 
-    // Climb in one commit, cutting a sum of 65 to 71 back to 64
-    logic [6:0] climb_sum;
-    assign climb_sum  = code + {3'd0, climb};
+    assign climb_carry = {3'b000, climb_at} | {climb_carry[5:0] & code[5:0], 1'b0};
+
+    assign climb_sum  = code ^ climb_carry;
     assign code_climb = climb_sum[6] ? 7'd64 : climb_sum;
 
     // Rescale on a bank change, eight low units per high unit. The array
@@ -264,28 +278,30 @@ module azul_controller (
         end
 
     // Bank select, loaded from the pin while in reset
-    azul_load_flop bank_flop (.clk(~pulse), .d(bank ^ take_range), .load(~rst_n), .value(range_hi), .q(bank));
+    azul_load_flop bank_flop (.clk(~pulse), .d(bank ^ take_range), .load(~rst_n), .value(range_hi), .q(bank), .q_n(sel_lo));
     assign sel_hi = bank;
-    assign sel_lo = ~bank;
 
     // Decode rows of eight; a droop fills whole rows up to the step
     logic [3:0] row;
     logic [2:0] column;
-    logic [7:0] row_full, row_part, column_on;
+    logic [7:0] row_above, row_full, row_reached, column_on;
 
     assign row    = shown[6:3];
     assign column = shown[2:0];
 
     always_comb
         for (int r = 0; r < 8; r++) begin
-            row_full[r]  = (row > 4'(r)) | (droop & rst_n & (step_last_row >= 3'(r)));
-            row_part[r]  = (row == 4'(r));
-            column_on[r] = (column > 3'(r));
+            row_above[r]   = row > 4'(r);
+            row_full[r]    = row_above[r] | (droop & rst_n & (step_last_row >= 3'(r)));
+            row_reached[r] = (r == 0) ? 1'b1 : row_above[r - 1];
+            column_on[r]   = column > 3'(r);
         end
 
+    // Every row above the shown one is full anyway, so the column code may
+    // enable each row reached rather than the shown row alone
     always_comb
         for (int k = 0; k < 64; k++)
-            unit_on[k] = row_full[k / 8] | (row_part[k / 8] & column_on[k % 8]);
+            unit_on[k] = row_full[k / 8] | (row_reached[k / 8] & column_on[k % 8]);
 
 endmodule
 
@@ -321,11 +337,12 @@ module azul_load_flop (
     input  logic d,
     input  logic load,
     input  logic value,
-    output logic q
+    output logic q,
+    output logic q_n
 );
     sky130_fd_sc_hd__dfbbp_1 flop (
         .CLK(clk), .D(d),
         .SET_B(~(load & value)), .RESET_B(~(load & ~value)),
-        .Q(q), .Q_N()
+        .Q(q), .Q_N(q_n)
     );
 endmodule

@@ -797,10 +797,11 @@ proc bias_rows {} {
         [list mos MD4 $nfet $single VSS {VSS VSS}] \
         {tap p 1.0 VSS}]
 
-    # Enable switches and the READY inverters
+    # Enable switches and the READY inverters. MN16 is long because ENB
+    # falls late on its wiring, and a short MN16 drains the CKICK edge.
     set switch [concat w 0.42 l 0.15 nf 1 $unit]
     lappend rows [list {tap p 1.0 VSS} \
-        [list mos MN16 $nfet $switch ENB {KICK VSS}] \
+        [list mos MN16 $nfet [concat w 0.42 l 1 nf 1 $unit] ENB {KICK VSS}] \
         [list mos MN15 $nfet $switch ENB {VSS DRIVE}] \
         [list mos MN13 $nfet $switch ENB {VSS NB}] \
         [list mos MN14 $nfet $switch ENB {NCORE VSS}] \

@@ -268,7 +268,7 @@ C {lab_pin.sym} 1520 1470 0 1 {name=l127 lab=DRIVE}
 C {lab_pin.sym} 1520 1530 0 1 {name=l128 lab=VSS}
 C {lab_pin.sym} 1480 1500 0 0 {name=l129 lab=ENB}
 C {lab_pin.sym} 1520 1500 0 1 {name=l130 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MN16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MN16 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -507,7 +507,7 @@ T {holds PB at VIN while EN is low} 60 1490 0 0 0.2 0.2 {}
 T {holds NB low while EN is low} 560 1490 0 0 0.2 0.2 {}
 T {holds NCORE low while EN is low} 1060 1490 0 0 0.2 0.2 {}
 T {resets DRIVE low, the start-up relies on it} 1560 1490 0 0 0.2 0.2 {}
-T {holds KICK low while EN is low} 2060 1490 0 0 0.2 0.2 {}
+T {holds KICK low while EN is low. Long, because it still conducts while ENB falls and would drain the charge that CKICK puts on KICK} 2060 1490 0 0 0.2 0.2 {}
 T {holds SENSE low while EN is low} 2560 1490 0 0 0.2 0.2 {}
 T {R1, PTAT share of IT, 0.4 uA. Eight res_high_po_0p69 segments in series, within 0.1% of the former W=1 L=560, a width that the kit cannot draw} 0 3520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 3600 0 0 {name=R1_0 L=47.26 model=res_high_po_0p69 spiceprefix=X mult=1}
