@@ -169,7 +169,7 @@ CLK stopped
 Simulation time
 ---------------
 
-Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the latest ``.ci/run``, one ngspice thread each, sense core extracted. Each whole-regulator deck stops at a fixed count of accepted time points (11,000 for ``function``, 8,000 for ``load_step``, 4,000 for ``light`` and 5,000 for ``wakeup``; the times below are from the run with 12,000 for ``function`` and 6,000 for ``light``), so a stopped run costs what its count costs. Every bench is far over the 8 CPU-minute budget.
+Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the latest ``.ci/run``, one ngspice thread each, sense core extracted, 319-cell controller. Each whole-regulator deck stops at a fixed count of accepted time points (11,000 for ``function``, 8,000 for ``load_step``, 4,000 for ``light`` and 5,000 for ``wakeup``), so a stopped run costs what its count costs. Every bench is far over the 8 CPU-minute budget. The ``sense`` samples took 10.5 s each on average, within 15 s.
 
 .. list-table::
    :header-rows: 1
@@ -180,27 +180,27 @@ Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the
      - ss_cold
      - ff_cold
    * - ``function``
-     - 3409 s, stopped
-     - 1933 s
-     - 1274 s
-     - 4312 s
+     - 2458 s
+     - 1480 s
+     - 2563 s
+     - 3700 s
    * - ``load_step``
-     - 2322 s, stopped
-     - 1949 s, stopped
-     - 2444 s, stopped
-     - 3216 s, stopped
+     - 1999 s, stopped
+     - 1967 s, stopped
+     - 2025 s, stopped
+     - 2932 s, stopped
    * - ``light``
-     - 1192 s, stopped
-     - 1170 s, stopped
-     - 1787 s, stopped
-     - 2174 s, stopped
+     - 844 s, stopped
+     - 836 s, stopped
+     - 1098 s, stopped
+     - 1544 s, stopped
    * - ``wakeup``
-     - 1565 s, stopped
-     - 1429 s, stopped
-     - 1670 s, stopped
-     - 1928 s, stopped
+     - 1440 s, stopped
+     - 1278 s, stopped
+     - 1367 s, stopped
+     - 1622 s, stopped
 
-The whole ``.ci/run`` (install, build, own tests and ``signoff run`` of both configurations, six simulations at once on an eight-core machine) took 121 minutes of wall time and 648 CPU-minutes from a clean clone, against the 60-minute aim and about 150 CPU-minutes. ``light`` (4,000 points) and ``function`` (11,000 points) were cut after that run. Neither cut changes a verdict, because ``light`` printed no figure at 6,000 points and ``function`` at ff_cold, its longest completed run, needed 9,973 points. That setting has not been run whole.
+The whole ``.ci/run`` (install, build, own tests and ``signoff run`` of both configurations, six simulations at once on an eight-core machine) took 94 minutes of wall time and 540 CPU-minutes from a clean clone, against the 60-minute aim and about 150 CPU-minutes. Two trace runs of ``function`` shared the machine for its first 34 minutes. The run before, with the 385-cell controller, took 121 minutes and 648 CPU-minutes with ``function`` at 12,000 points and ``light`` at 6,000.
 
 The first circuit took 916 s (``function``) and 443 s (``wakeup``) at tt in its sign-off run. The note on whole-regulator CPU time in ``doc/notes`` records what was tried and where the time points go.
 
@@ -283,7 +283,7 @@ Each finding of the review of the first circuit is listed with the fix made in t
      - ``make sweep`` runs ``bench/sweep.sp`` at ten loads across one unit at ff_cold and ss_hot and prints the ripple, the lowest and highest code and the droop edges.
      - Not run in this release; listed as open.
    * - D9
-     - The phases of ``load_step`` and ``light`` were shortened and the benches print time points and iterations. Every whole-regulator deck now stops at a fixed count of accepted time points and prints only the figures whose windows it reached, so its cost and its verdict are the same on every machine. The benches start from rest (VIN ramped from 0 V, or ``uic`` in ``light``), because the operating point with the supply up converged to a false state drawing about 1 A at ff_cold, and every run there started from it. Trap and a looser ``chgtol`` were tried and dropped because they changed the figures. The budget is still missed. In a 1.6 µs profile of ``function`` at tt most time points fell where the output hunted between the droop edge and the top of the window after the step, so the cost now waits on the control law. A later trace of the same run at tt found controller flops that change state at single time points after long steps, with no clock or reset edge, and those changes start the hunting. The note on the limit cycle at tt lists them; device bypass is the suspect and has not been ruled in or out.
+     - The phases of ``load_step`` and ``light`` were shortened and the benches print time points and iterations. Every whole-regulator deck now stops at a fixed count of accepted time points and prints only the figures whose windows it reached, so its cost and its verdict are the same on every machine. The benches start from rest (VIN ramped from 0 V, or ``uic`` in ``light``), because the operating point with the supply up converged to a false state drawing about 1 A at ff_cold, and every run there started from it. Trap and a looser ``chgtol`` were tried and dropped because they changed the figures. The budget is still missed. In a 1.6 µs profile of ``function`` at tt most time points fell where the output hunted between the droop edge and the top of the window after the step, so the cost now waits on the control law. A later trace of the same run at tt found controller flops that change state at single time points after long steps, with no clock or reset edge, and those changes start the hunting. The note on the limit cycle at tt lists them. With device bypass off the same run changed no code without a pulse edge and settled inside the window by 2 µs, at 1.8 times the analysis time a point, and one capture flop still changed alone, so sign-off keeps bypass until a controller-alone deck shows which option keeps every flop still.
      - `Simulation time`_ and the note on whole-regulator CPU time; measurement cases ``function_point_limit``, ``load_step_point_limit`` and ``wakeup_point_limit``.
    * - D10
      - The release peak is printed as ``overshoot_mv``. Not mended: the plant test puts it at 1.76 V at tt, 1.92 V at ff_cold and 1.60 V at ss_hot, because a single above comparator and the 10 MHz watchdog remove units only after the four-cycle wait or the one-cycle wait after a climb. The 1.5 V aim is out of reach of three comparators, worked by hand at tt with 445 pF. About 25 units carry 5 mA, so the release leaves 4.5 mA of excess and the output rises at 10 mV/ns. It reaches UP during the 10 ns load edge, and the extracted window path adds about 5 ns at that slope, so the output is near 1.47 V before any unit can come off. At the above edge the controller cannot tell a release from the overshoot of a steady toggle, and a step of half the code there would throw a 2 mA toggle across the window. The only faster evidence is time spent above, and the event pulse, 16 ns a period at tt, is the shortest timer. A burst doubling once a pulse removes 31 units only after five pulses (80 ns), by which time the output is limited by VIN, near 1.76 V. Holding 1.5 V needs a fourth comparator at +45 mV that drops the array to a fraction of I while it is asserted, as ``droop`` raises it. Even that peaks near 1.445 V plus 10 mV/ns over its 6 ns path, about 1.51 V at tt, 10 mV over the aim.
@@ -301,7 +301,7 @@ Each finding of the review of the first circuit is listed with the fix made in t
 Results
 -------
 
-This release has the whole sense core drawn and simulated extracted, the capture and commit flops mended, and benches that stop at a fixed count of accepted time points and start from rest. The figures below come from one ``.ci/run`` on a clean clone of it. "Stopped" means that the run reached its point limit before the window of that figure.
+This release has the whole sense core drawn and simulated extracted, the 319-cell controller, the bias with its lengthened kick switch, and benches that stop at a fixed count of accepted time points and start from rest. The figures below come from one ``.ci/run`` on a clean clone of it. "Stopped" means that the run reached its point limit before the window of that figure.
 
 .. list-table::
    :header-rows: 1
@@ -312,14 +312,14 @@ This release has the whole sense core drawn and simulated extracted, the capture
      - ss_cold
      - ff_cold
    * - ``function``
-     - stopped at 2.89 µs
-     - 1.414 V, 10.2 mV ripple
-     - 1.407 V, 0.02 mV
-     - 1.397 V, 39.1 mV
+     - 1.469 V, 221 mV ripple
+     - 1.399 V, 23.1 mV
+     - 1.399 V, 34.2 mV
+     - 1.418 V, 76.4 mV
    * - ``load_step`` undershoot
-     - 140 mV
-     - 178 mV
-     - 122 mV
+     - 131 mV
+     - 166 mV
+     - stopped before 2 µs
      - stopped before 2 µs
    * - ``load_step`` levels and settling
      - stopped before 3 µs
@@ -332,23 +332,23 @@ This release has the whole sense core drawn and simulated extracted, the capture
      - stopped before 7 µs
      - stopped before 7 µs
    * - ``wakeup`` bias start-up
-     - 32.2 ns
-     - 46.9 ns
-     - 55.8 ns
-     - 24.5 ns
+     - 17.3 ns
+     - 26.4 ns
+     - 32.4 ns
+     - 12.5 ns
    * - ``wakeup`` settling and peak
      - stopped before 2.5 µs
      - stopped before 2.5 µs
      - stopped before 2.5 µs
      - stopped before 2.5 µs
    * - ``sense`` (30 samples, extracted)
-     - smallest gap 15.1 mV
-     - 16.9 mV
-     - 11.5 mV
-     - 13.4 mV
+     - smallest gap 17.0 mV
+     - 18.3 mV
+     - 14.4 mV
+     - 15.7 mV
 
-A separate ``signoff sim`` of ``function`` at tt with a 20,000-point limit ended at 12,257 points and printed 1.417 V, 261 mV of ripple, a 70 mV dip under LO and ``below`` asserted 41.9 % of the last microsecond. At tt the output limit-cycles through the droop edge at 2 mA, so the ripple row misses there.
+At tt ``function`` now reaches 3 µs within its point limit and prints 1.469 V, 221 mV of ripple and a 39.4 mV dip under LO: the output limit-cycles through the droop edge at 2 mA. The note on the limit cycle at tt traces it to controller flops that change state with no clock edge and to above ticks that wind the code down past the load. At ff_cold the 2 mA ripple is 76.4 mV, against 39.1 mV in the release before, with a dip under LO of 1.3 mV, and has not been traced.
 
 Before this release the wake-up at tt was traced on a 2.5 µs run (the note on the output resting under the window). After the droop climb the output hunted between the droop edge and the top of the window until about 1 µs, and from 1.65 µs the capture and commit flops were out of phase, so every above tick ran the pulse without committing a step and the output climbed to 1.48 V. The flops are mended in this release; the whole wake-up has not been rerun to its end.
 
-The drawn comparators take 11.0 to 13.9 ns on the window path and 7.3 to 9.8 ns on the droop path at tt, ff_cold and ss_hot, 34 to 47 % more than their schematics (``comparator`` bench). The drawn bias raises READY in 103, 174, 121 and 90 ns at tt, ss_hot, ss_cold and ff_cold against 71 to 109 ns on the schematic.
+The drawn comparators take 11.0 to 13.9 ns on the window path and 7.3 to 9.8 ns on the droop path at tt, ff_cold and ss_hot, 34 to 47 % more than their schematics (``comparator`` bench). The drawn bias raised READY in 103, 174, 121 and 90 ns at tt, ss_hot, ss_cold and ff_cold. With its kick switch MN16 lengthened to L=1 it raises READY in 79, 122, 94 and 70 ns (bias bench, extracted), within the 150 ns budget.

@@ -21,20 +21,20 @@ Figures from one `.ci/run` on a clean clone of this release (the `signoff run` o
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `function.vout_v` (function_tt, function) | 1.358 to 1.442 V | stopped before 3 µs | 1.414 V | 1.407 V | 1.397 V |
-| `function.ripple_mv` (ripple) | at most 50 mV | stopped | 10.2 mV | 0.02 mV | 39.1 mV |
-| `load_step.undershoot_mv` (undershoot) | at most 200 mV | 140 mV | 178 mV | 122 mV | stopped before 2 µs |
+| `function.vout_v` (function_tt, function) | 1.358 to 1.442 V | 1.469 V | 1.399 V | 1.399 V | 1.418 V |
+| `function.ripple_mv` (ripple) | at most 50 mV | 221 mV | 23.1 mV | 34.2 mV | 76.4 mV |
+| `load_step.undershoot_mv` (undershoot) | at most 200 mV | 131 mV | 166 mV | stopped before 2 µs | stopped before 2 µs |
 | `load_step.error_pct` (regulation_high) | at most 3 % | stopped before 3 µs | stopped | stopped | stopped |
 | `light.error_pct`, `light.iq_ua` (regulation_low, quiescent) | at most 3 %, 110 µA | stopped before 7 µs | stopped | stopped | stopped |
 | `wakeup.settle_ns`, `wakeup.peak_v` (wakeup_time, wakeup_peak) | 1500 ns, 1.5 V | stopped before 2.5 µs | stopped | stopped | stopped |
-| `wakeup.bias_up_ns` (bias_startup) | at most 500 ns | 32.2 ns | 46.9 ns | 55.8 ns | 24.5 ns |
+| `wakeup.bias_up_ns` (bias_startup) | at most 500 ns | 17.3 ns | 26.4 ns | 32.4 ns | 12.5 ns |
 | `bias.loop_pm_deg` (bias_stability) | at least 45 degrees | 94.5 | 95.0 | 94.1 | 95.2 |
-| `sense.gap_mv`, smallest of 30 samples (window_gap) | at least 10 mV | 15.1 mV | 16.9 mV | 11.5 mV | 13.4 mV |
+| `sense.gap_mv`, smallest of 30 samples (window_gap) | at least 10 mV | 17.0 mV | 18.3 mV | 14.4 mV | 15.7 mV |
 | `model.undershoot_error_pct` (model_agreement) | at most 20 % | no value: the model is not built | | | |
 
-`signoff run signoff/azul_sense.toml` ended `SIGNOFF PASS`: DRC, LVS and extraction of the four drawn cells, `sense_window` on the extracted core and the planted layout fault. A separate `signoff sim` of `function` at tt with a 20,000-point limit printed 1.417 V and 261 mV of ripple, with the output limit-cycling through the droop edge at 2 mA.
+`signoff run signoff/azul_sense.toml` ended `SIGNOFF PASS`: DRC, LVS and extraction of the four drawn cells, `sense_window` on the extracted core and the planted layout fault. At tt the output limit-cycles through the droop edge at 2 mA. A trace of that run showed controller flops changing state at single time points with no clock edge, and above ticks that wind the code down past the load (the note on the limit cycle at tt in `doc/notes`).
 
-At 2 mA the output rests inside the window with no limit cycle at ss_hot and ss_cold, and limit-cycles through `below` at ff_cold (`below` asserted 10.9 % of the last microsecond). The whole-regulator benches are far over their CPU budget, because after each step the output hunts between the droop edge and the top of the window (see the note on whole-regulator CPU time in `doc/notes`).
+At 2 mA the output toggles across `below` at every corner (`below` asserted 8.8 % of the last microsecond at ss_hot, 25.5 % at ss_cold and 5.2 % at ff_cold), and at ff_cold the ripple of 76.4 mV misses its row. The whole-regulator benches are far over their CPU budget, because after each step the output hunts between the droop edge and the top of the window (see the note on whole-regulator CPU time in `doc/notes`).
 
 ![VOUT, code and load of the main run at tt](doc/function_tt.png)
 

@@ -20,10 +20,26 @@ Each change happens at a single accepted time point that follows a long time ste
 
 ## Cause
 
-Not proven yet. A flop cannot change state without a clock or reset edge, so these are solutions of the circuit equations that the simulator reached at one time point, not behaviour of the circuit. The suspect is device bypass (`bypass=1`), which reuses a device's last evaluation when its terminal voltages have hardly moved, and so can hand Newton a stale picture of a latch during a long step. The Icarus tests, the gate-level test with the cells' delays and the controller alone on transistors (`tests/controller/slow_edges.tcl`, which runs with a 0.5 ns maximum step and no bypass) have never shown such a change.
+A flop cannot change state without a clock or reset edge, so these are solutions of the circuit equations that the simulator reached at one time point, not behaviour of the circuit. The Icarus tests, the gate-level test with the cells' delays and the controller alone on transistors (`tests/controller/slow_edges.tcl`, which runs with a 0.5 ns maximum step and no bypass) have never shown such a change.
+
+The second trace was run again with device bypass off (`method=gear klu`, everything else the same) up to its 8,300-point limit, which it reached at 2.66 µs against 2.41 µs with bypass:
+
+| | Bypass on | Bypass off |
+|---|---|---|
+| Code changes with no pulse edge | 5 in 2.41 µs | none in 2.66 µs |
+| Capture flop changes with no pulse edge | 5 | 1 (at 1417.2 ns, after a 5 ns step) |
+| Droop edges after 2 µs | a train, one a unit from code 0 | none |
+| Output from 2.3 to 2.66 µs | swings through the droop edge | 1.383 to 1.417 V |
+| Analysis time for 8,300 points | 1,588 s | 2,910 s |
+
+With bypass off the code climbs one unit per droop from 0 to 9 after the 2 mA step and then moves only on event pulses, and the output settles inside the window by 2 µs. Bypass, which reuses a device's last evaluation when its terminal voltages have hardly moved, is therefore the main cause. It is not the whole cause, because one flop still changed alone after a long step. A likely reason is that the time-step control weighs the error of each capacitor's charge against `chgtol` (1e-14 C by default), and a cell's internal node of a few femtofarads swings less charge than that across the whole supply, so a step that flips a latch is not rejected. The looser `chgtol=1e-13` tried earlier made the output swing more, which fits.
 
 The trace also shows a fault of the control law that the flops only set off. Above ticks after a large overshoot remove units while the output is already on its way down, because the output lags the code by the charge on 500 pF, and the doubling bursts then leave the code far below the load when `above` falls. At tt below code 8 every droop adds one unit only, so a code that ends far low is refilled by a train of droops, each throwing the output to about 1.5 V.
 
+## The 319-cell controller without bypass
+
+`function` at tt was also run whole on the sources of this release (the 319-cell controller and the lengthened kick switch in the bias) with bypass off, saving the outputs, the comparators and the 64 `unit_on` outputs. It reached 3 µs within its 11,000-point limit (3,635 s of analysis) and printed 1.472 V and 220 mV of ripple, so it still hunts. At 1783.0 ns the array went from 8 to 14 units, with time steps of about 0.1 ns and no droop, while `above` was falling through its threshold. An above event took it to 13 units 14 ns later, and 13 units held the output near 1.53 V for the 400 ns of the four-cycle wait. The doubling ticks then took the code to 5 and the output into the next droop at 2.5 µs, the windup described above. The step from 8 to 14 is not a step of the control law. It has not been traced, because that run saved no flop of the controller, and the Icarus and gate-level tests do not show it.
+
 ## Next steps
 
-The same deck was started without bypass on the sources of this release and of the one before. Whether the spontaneous changes stop, and what that costs a time point, decides whether sign-off drops `bypass=1`. The burst windup goes to the review of the control law before any change is built. The rows `function_tt` and `ripple` stay in `signoff/pending` until then.
+Sign-off still runs with bypass, so the rows `function_tt` and `ripple` stay in `signoff/pending`. Dropping bypass costs 1.8 times the analysis time a point, which the whole-regulator benches cannot carry within their time-outs and the CI limit as they stand, the flop that still changed alone shows that bypass is not all of it, and the 319-cell controller showed a step of six units at a falling edge of `above` without bypass. The next step is a controller-alone deck with the whole-regulator time steps, to find which of bypass, `chgtol` and the maximum step keeps every flop still, at what cost a point. The burst windup goes to the review of the control law before any change is built.
