@@ -74,16 +74,22 @@ clk-low: all
 SWEEP_FF := 2.000m,2.036m,2.071m,2.107m,2.143m,2.179m,2.214m,2.250m,2.286m,2.321m
 SWEEP_SS := 2.000m,2.011m,2.021m,2.032m,2.042m,2.053m,2.064m,2.074m,2.085m,2.095m
 
+# Run both corners, then fail if either missed
 sweep: all
-	@signoff sim signoff/azul_rail.toml sweep --corner ff_cold --at iload=$(SWEEP_FF) -j 4 --out $(BUILD)/sweep/ff_cold
-	@signoff sim signoff/azul_rail.toml sweep --corner ss_hot --at iload=$(SWEEP_SS) -j 4 --out $(BUILD)/sweep/ss_hot
+	@status=0; \
+	signoff sim signoff/azul_rail.toml sweep --corner ff_cold --at iload=$(SWEEP_FF) -j 4 --out $(BUILD)/sweep/ff_cold || status=1; \
+	signoff sim signoff/azul_rail.toml sweep --corner ss_hot --at iload=$(SWEEP_SS) -j 4 --out $(BUILD)/sweep/ss_hot || status=1; \
+	exit $$status
 
 # Block benches at the crossings of the specification's ranges, outside sign-off
 CROSSINGS := ss_cold_rc_low,ff_hot_low_vdd,ff_cold_rc_high
 
+# Run both sets, then fail if either missed
 crossings: all
-	@signoff sim bench/crossings.toml bias comparator switch --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings/blocks
-	@signoff sim bench/crossings.toml sense --corner $(CROSSINGS) --samples 5 -j 2 --out $(BUILD)/crossings/sense
+	@status=0; \
+	signoff sim bench/crossings.toml bias comparator switch --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings/blocks || status=1; \
+	signoff sim bench/crossings.toml sense --corner $(CROSSINGS) --samples 5 -j 2 --out $(BUILD)/crossings/sense || status=1; \
+	exit $$status
 
 # Own tests
 test: all
