@@ -688,30 +688,20 @@ proc comparator_rows {cell} {
     # drawn as two single-finger devices to keep that row short, because
     # the generator puts the gate contacts of a two-finger L = 0.15 device
     # on opposite sides.
-    if {$window} {set shift 0.0; set indent 13.3} else {set shift 2.6; set indent 8.0}
-    set stage [concat w 2 l 0.5 nf 1 $unit]
-    if {$window} {set width 2} else {set width 3}
-    set stage_load [concat w $width l 1 nf 1 $unit]
-    set trigger [concat w $width l 0.35 nf 1 $unit]
+    if {$window} {set shift 0.0; set indent 5.5} else {set shift 9.0; set indent 7.0}
     set lower [list flip [list gap $shift] {tap p 1.0 VSS}]
     if {$window} {
         lappend lower \
-            [list mos M14 $nfet [concat w 2 l 0.15 nf 1 $unit] HI {SPLIT2 T2}] \
-            [units M13 {SPLIT2 SPLIT2 SPLIT2 SPLIT2 SPLIT2 SPLIT2}] \
-            [units M12 {T2 T2}]
-    } else {
-        lappend lower [units M12 {T2 T2 T2 T2 T2 T2}]
+            [list mos M14 $nfet [concat w 1 l 0.15 nf 1 $unit] HI {SPLIT2 T2}] \
+            [units M13 {SPLIT2 SPLIT2}]
     }
     lappend lower \
-        [list mos M9 $nfet_lvt $stage X {T2 Y}] \
-        [list mos M8 $nfet_lvt $stage DIODE {T2 D2}]
-    if {$window} {
-        lappend lower [units M18 {Z Z Z}] {gap 3.0} [units M20 HOLD]
-    } else {
-        lappend lower [units M18 Z] {gap 3.0} \
-            [list mos M20 $nfet [concat w 1 l 1 nf 1 $unit] NB {VSS HOLD}]
-    }
-    lappend lower {tap p 1.0 VSS}
+        [units M12 {T2 T2}] \
+        [list mos M9 $nfet_lvt [concat w 1 l 0.5 nf 1 $unit] X {T2 Y}] \
+        [list mos M8 $nfet_lvt [concat w 1 l 0.5 nf 1 $unit] DIODE {T2 D2}] \
+        [units M18 Z] {gap 3.0} \
+        [list mos M20 $nfet [concat w 1 l 1 nf 1 $unit] NB {VSS HOLD}] \
+        {tap p 1.0 VSS}
     lappend rows $lower
 
     # M16 has an n-well of its own, tied to its source X
@@ -723,9 +713,9 @@ proc comparator_rows {cell} {
         [list mos M15A $nfet_lvt $half_clamp Y {X DIODE}] \
         [list mos M15B $nfet_lvt $half_clamp Y {DIODE X}] \
         {gap 0.3} {well begin} {tap n 1.0 VIN} \
-        [list mos M10 $pfet_lvt $stage_load D2 {VIN D2}] \
-        [list mos M11 $pfet_lvt $stage_load D2 {Y VIN}] \
-        [list mos M17 $pfet_lvt $trigger Y {VIN Z}] \
+        [list mos M10 $pfet_lvt [concat w 1 l 1 nf 1 $unit] D2 {VIN D2}] \
+        [list mos M11 $pfet_lvt [concat w 1 l 1 nf 1 $unit] D2 {Y VIN}] \
+        [list mos M17 $pfet_lvt [concat w 1 l 0.35 nf 1 $unit] Y {VIN Z}] \
         [list mos M21 $pfet $half_buffer Z {VIN ZB}] \
         {well end} {gap 0.5} \
         [list mos M22 $nfet [concat w 0.42 l 0.15 nf 1 $unit] Z {ZB VSS}] \

@@ -411,7 +411,7 @@ C {lab_pin.sym} 620 280 0 1 {name=l194 lab=SPLIT}
 C {lab_pin.sym} 580 250 0 0 {name=l195 lab=HI}
 C {lab_pin.sym} 620 250 0 1 {name=l196 lab=VSS}
 T {switch, a few mV at 20 uA} 660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -419,8 +419,8 @@ C {lab_pin.sym} 820 170 0 1 {name=l197 lab=D2}
 C {lab_pin.sym} 820 230 0 1 {name=l198 lab=T2}
 C {lab_pin.sym} 780 200 0 0 {name=l199 lab=DIODE}
 C {lab_pin.sym} 820 200 0 1 {name=l200 lab=VSS}
-T {second stage trips at X = DIODE in every corner. W = 2 for up to 8 uA a side} 860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {second stage trips at X = DIODE in every corner} 860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -429,7 +429,7 @@ C {lab_pin.sym} 1120 230 0 1 {name=l202 lab=T2}
 C {lab_pin.sym} 1080 200 0 0 {name=l203 lab=X}
 C {lab_pin.sym} 1120 200 0 1 {name=l204 lab=VSS}
 T {matches M8} 1160 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M10 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -437,8 +437,8 @@ C {lab_pin.sym} 820 -30 0 1 {name=l205 lab=VIN}
 C {lab_pin.sym} 820 30 0 1 {name=l206 lab=D2}
 C {lab_pin.sym} 780 0 0 0 {name=l207 lab=D2}
 C {lab_pin.sym} 820 0 0 1 {name=l208 lab=VIN}
-T {W = 2 keeps D2 in headroom at 8 uA and the load on Y low} 860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M11 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {small, keeps the load on Y low} 860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M11 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -488,7 +488,7 @@ C {lab_pin.sym} 1220 1070 0 1 {name=l229 lab=SPLIT2}
 C {lab_pin.sym} 1220 1130 0 1 {name=l230 lab=VSS}
 C {lab_pin.sym} 1180 1100 0 0 {name=l231 lab=NB}
 C {lab_pin.sym} 1220 1100 0 1 {name=l232 lab=VSS}
-T {12 uA more while HI is high, so Y slews fast in the high range} 1260 1090 0 0 0.2 0.2 {}
+T {4 uA more while HI is high} 1260 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1100 0 0 {name=M13_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -513,71 +513,7 @@ C {lab_pin.sym} 1520 1070 0 1 {name=l241 lab=SPLIT2}
 C {lab_pin.sym} 1520 1130 0 1 {name=l242 lab=VSS}
 C {lab_pin.sym} 1480 1100 0 0 {name=l243 lab=NB}
 C {lab_pin.sym} 1520 1100 0 1 {name=l244 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=M13_5 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 1070 0 1 {name=l293 lab=SPLIT2}
-C {lab_pin.sym} 1620 1130 0 1 {name=l294 lab=VSS}
-C {lab_pin.sym} 1580 1100 0 0 {name=l295 lab=NB}
-C {lab_pin.sym} 1620 1100 0 1 {name=l296 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1100 0 0 {name=M13_6 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 1070 0 1 {name=l297 lab=SPLIT2}
-C {lab_pin.sym} 1720 1130 0 1 {name=l298 lab=VSS}
-C {lab_pin.sym} 1680 1100 0 0 {name=l299 lab=NB}
-C {lab_pin.sym} 1720 1100 0 1 {name=l300 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M13_7 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 1070 0 1 {name=l301 lab=SPLIT2}
-C {lab_pin.sym} 1820 1130 0 1 {name=l302 lab=VSS}
-C {lab_pin.sym} 1780 1100 0 0 {name=l303 lab=NB}
-C {lab_pin.sym} 1820 1100 0 1 {name=l304 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1100 0 0 {name=M13_8 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 1070 0 1 {name=l305 lab=SPLIT2}
-C {lab_pin.sym} 1920 1130 0 1 {name=l306 lab=VSS}
-C {lab_pin.sym} 1880 1100 0 0 {name=l307 lab=NB}
-C {lab_pin.sym} 1920 1100 0 1 {name=l308 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=M13_9 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1070 0 1 {name=l309 lab=SPLIT2}
-C {lab_pin.sym} 2020 1130 0 1 {name=l310 lab=VSS}
-C {lab_pin.sym} 1980 1100 0 0 {name=l311 lab=NB}
-C {lab_pin.sym} 2020 1100 0 1 {name=l312 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=M13_10 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1070 0 1 {name=l313 lab=SPLIT2}
-C {lab_pin.sym} 2120 1130 0 1 {name=l314 lab=VSS}
-C {lab_pin.sym} 2080 1100 0 0 {name=l315 lab=NB}
-C {lab_pin.sym} 2120 1100 0 1 {name=l316 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=M13_11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2220 1070 0 1 {name=l317 lab=SPLIT2}
-C {lab_pin.sym} 2220 1130 0 1 {name=l318 lab=VSS}
-C {lab_pin.sym} 2180 1100 0 0 {name=l319 lab=NB}
-C {lab_pin.sym} 2220 1100 0 1 {name=l320 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1100 0 0 {name=M13_12 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 1070 0 1 {name=l321 lab=SPLIT2}
-C {lab_pin.sym} 2320 1130 0 1 {name=l322 lab=VSS}
-C {lab_pin.sym} 2280 1100 0 0 {name=l323 lab=NB}
-C {lab_pin.sym} 2320 1100 0 1 {name=l324 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -585,7 +521,7 @@ C {lab_pin.sym} 1320 220 0 1 {name=l245 lab=T2}
 C {lab_pin.sym} 1320 280 0 1 {name=l246 lab=SPLIT2}
 C {lab_pin.sym} 1280 250 0 0 {name=l247 lab=HI}
 C {lab_pin.sym} 1320 250 0 1 {name=l248 lab=VSS}
-T {switch, W = 2 for 12 uA} 1360 240 0 0 0.2 0.2 {}
+T {switch} 1360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -604,7 +540,7 @@ C {lab_pin.sym} 1420 230 0 1 {name=l254 lab=VSS}
 C {lab_pin.sym} 1380 200 0 0 {name=l255 lab=Y}
 C {lab_pin.sym} 1420 200 0 1 {name=l256 lab=X}
 T {clamp, stops X rising once Y is low. Body on X for a low threshold} 1460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M17 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -612,7 +548,7 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l257 lab=VIN}
 C {lab_pin.sym} 1720 30 0 1 {name=l258 lab=Z}
 C {lab_pin.sym} 1680 0 0 0 {name=l259 lab=Y}
 C {lab_pin.sym} 1720 0 0 1 {name=l260 lab=VIN}
-T {lvt, and W = 2 against the 6 uA sink, so Z switches close to the Y level where the second stage balances} 1760 -10 0 0 0.2 0.2 {}
+T {lvt at 2 uA, so Z switches close to the Y level where the second stage balances} 1760 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1400 0 0 {name=M18_1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -621,7 +557,7 @@ C {lab_pin.sym} 1720 1370 0 1 {name=l261 lab=Z}
 C {lab_pin.sym} 1720 1430 0 1 {name=l262 lab=VSS}
 C {lab_pin.sym} 1680 1400 0 0 {name=l263 lab=NB}
 C {lab_pin.sym} 1720 1400 0 1 {name=l264 lab=VSS}
-T {6 uA pulls Z down within about 1 ns and flows only while Y rests low} 1760 1390 0 0 0.2 0.2 {}
+T {2 uA bounds the current while Y rests low} 1760 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=M18_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -630,38 +566,6 @@ C {lab_pin.sym} 1820 1370 0 1 {name=l265 lab=Z}
 C {lab_pin.sym} 1820 1430 0 1 {name=l266 lab=VSS}
 C {lab_pin.sym} 1780 1400 0 0 {name=l267 lab=NB}
 C {lab_pin.sym} 1820 1400 0 1 {name=l268 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1400 0 0 {name=M18_3 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 1370 0 1 {name=l325 lab=Z}
-C {lab_pin.sym} 1920 1430 0 1 {name=l326 lab=VSS}
-C {lab_pin.sym} 1880 1400 0 0 {name=l327 lab=NB}
-C {lab_pin.sym} 1920 1400 0 1 {name=l328 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=M18_4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1370 0 1 {name=l329 lab=Z}
-C {lab_pin.sym} 2020 1430 0 1 {name=l330 lab=VSS}
-C {lab_pin.sym} 1980 1400 0 0 {name=l331 lab=NB}
-C {lab_pin.sym} 2020 1400 0 1 {name=l332 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1400 0 0 {name=M18_5 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 1370 0 1 {name=l333 lab=Z}
-C {lab_pin.sym} 2120 1430 0 1 {name=l334 lab=VSS}
-C {lab_pin.sym} 2080 1400 0 0 {name=l335 lab=NB}
-C {lab_pin.sym} 2120 1400 0 1 {name=l336 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=M18_6 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2220 1370 0 1 {name=l337 lab=Z}
-C {lab_pin.sym} 2220 1430 0 1 {name=l338 lab=VSS}
-C {lab_pin.sym} 2180 1400 0 0 {name=l339 lab=NB}
-C {lab_pin.sym} 2220 1400 0 1 {name=l340 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -679,15 +583,7 @@ C {lab_pin.sym} 2020 1670 0 1 {name=l273 lab=HOLD}
 C {lab_pin.sym} 2020 1730 0 1 {name=l274 lab=VSS}
 C {lab_pin.sym} 1980 1700 0 0 {name=l275 lab=NB}
 C {lab_pin.sym} 2020 1700 0 1 {name=l276 lab=VSS}
-T {2 uA more while Z is low gives the hysteresis and the snap} 2060 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=M20_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1770 0 1 {name=l341 lab=HOLD}
-C {lab_pin.sym} 2020 1830 0 1 {name=l342 lab=VSS}
-C {lab_pin.sym} 1980 1800 0 0 {name=l343 lab=NB}
-C {lab_pin.sym} 2020 1800 0 1 {name=l344 lab=VSS}
+T {1 uA more while Z is low gives the hysteresis and the snap} 2060 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

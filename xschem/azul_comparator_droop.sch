@@ -224,7 +224,7 @@ C {lab_pin.sym} 1020 870 0 1 {name=l101 lab=TAIL}
 C {lab_pin.sym} 1020 930 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 980 900 0 0 {name=l103 lab=NB}
 C {lab_pin.sym} 1020 900 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -232,8 +232,8 @@ C {lab_pin.sym} 820 170 0 1 {name=l105 lab=D2}
 C {lab_pin.sym} 820 230 0 1 {name=l106 lab=T2}
 C {lab_pin.sym} 780 200 0 0 {name=l107 lab=DIODE}
 C {lab_pin.sym} 820 200 0 1 {name=l108 lab=VSS}
-T {second stage trips at X = DIODE in every corner. W = 2 for 6 uA a side} 860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {second stage trips at X = DIODE in every corner} 860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 1120 230 0 1 {name=l110 lab=T2}
 C {lab_pin.sym} 1080 200 0 0 {name=l111 lab=X}
 C {lab_pin.sym} 1120 200 0 1 {name=l112 lab=VSS}
 T {matches M8} 1160 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M10 L=1 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -250,8 +250,8 @@ C {lab_pin.sym} 820 -30 0 1 {name=l113 lab=VIN}
 C {lab_pin.sym} 820 30 0 1 {name=l114 lab=D2}
 C {lab_pin.sym} 780 0 0 0 {name=l115 lab=D2}
 C {lab_pin.sym} 820 0 0 1 {name=l116 lab=VIN}
-T {W = 3 keeps D2 in headroom at 6 uA and the load on Y low} 860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M11 L=1 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {small, keeps the load on Y low} 860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M11 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 1220 770 0 1 {name=l121 lab=T2}
 C {lab_pin.sym} 1220 830 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 1180 800 0 0 {name=l123 lab=NB}
 C {lab_pin.sym} 1220 800 0 1 {name=l124 lab=VSS}
-T {12 uA slews Y within the droop budget at ss_hot} 1260 790 0 0 0.2 0.2 {}
+T {4 uA slews Y} 1260 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=M12_2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -293,70 +293,6 @@ C {lab_pin.sym} 1520 770 0 1 {name=l133 lab=T2}
 C {lab_pin.sym} 1520 830 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 1480 800 0 0 {name=l135 lab=NB}
 C {lab_pin.sym} 1520 800 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M12_5 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 770 0 1 {name=l181 lab=T2}
-C {lab_pin.sym} 1620 830 0 1 {name=l182 lab=VSS}
-C {lab_pin.sym} 1580 800 0 0 {name=l183 lab=NB}
-C {lab_pin.sym} 1620 800 0 1 {name=l184 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 800 0 0 {name=M12_6 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 770 0 1 {name=l185 lab=T2}
-C {lab_pin.sym} 1720 830 0 1 {name=l186 lab=VSS}
-C {lab_pin.sym} 1680 800 0 0 {name=l187 lab=NB}
-C {lab_pin.sym} 1720 800 0 1 {name=l188 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=M12_7 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 770 0 1 {name=l189 lab=T2}
-C {lab_pin.sym} 1820 830 0 1 {name=l190 lab=VSS}
-C {lab_pin.sym} 1780 800 0 0 {name=l191 lab=NB}
-C {lab_pin.sym} 1820 800 0 1 {name=l192 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 800 0 0 {name=M12_8 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 770 0 1 {name=l193 lab=T2}
-C {lab_pin.sym} 1920 830 0 1 {name=l194 lab=VSS}
-C {lab_pin.sym} 1880 800 0 0 {name=l195 lab=NB}
-C {lab_pin.sym} 1920 800 0 1 {name=l196 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=M12_9 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 770 0 1 {name=l197 lab=T2}
-C {lab_pin.sym} 2020 830 0 1 {name=l198 lab=VSS}
-C {lab_pin.sym} 1980 800 0 0 {name=l199 lab=NB}
-C {lab_pin.sym} 2020 800 0 1 {name=l200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M12_10 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 770 0 1 {name=l201 lab=T2}
-C {lab_pin.sym} 2120 830 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 2080 800 0 0 {name=l203 lab=NB}
-C {lab_pin.sym} 2120 800 0 1 {name=l204 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=M12_11 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2220 770 0 1 {name=l205 lab=T2}
-C {lab_pin.sym} 2220 830 0 1 {name=l206 lab=VSS}
-C {lab_pin.sym} 2180 800 0 0 {name=l207 lab=NB}
-C {lab_pin.sym} 2220 800 0 1 {name=l208 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 800 0 0 {name=M12_12 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 770 0 1 {name=l209 lab=T2}
-C {lab_pin.sym} 2320 830 0 1 {name=l210 lab=VSS}
-C {lab_pin.sym} 2280 800 0 0 {name=l211 lab=NB}
-C {lab_pin.sym} 2320 800 0 1 {name=l212 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -375,7 +311,7 @@ C {lab_pin.sym} 1420 230 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 1380 200 0 0 {name=l143 lab=Y}
 C {lab_pin.sym} 1420 200 0 1 {name=l144 lab=X}
 T {clamp, stops X rising once Y is low. Body on X for a low threshold} 1460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M17 L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -383,7 +319,7 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l145 lab=VIN}
 C {lab_pin.sym} 1720 30 0 1 {name=l146 lab=Z}
 C {lab_pin.sym} 1680 0 0 0 {name=l147 lab=Y}
 C {lab_pin.sym} 1720 0 0 1 {name=l148 lab=VIN}
-T {lvt, and W = 3 so that Z rises after a short fall of Y} 1760 -10 0 0 0.2 0.2 {}
+T {lvt at 2 uA, so Z switches close to the Y level where the second stage balances} 1760 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1400 0 0 {name=M18_1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
