@@ -169,7 +169,7 @@ CLK stopped
 Simulation time
 ---------------
 
-Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the latest ``.ci/run``, one ngspice thread each, sense core extracted, 319-cell controller. Each whole-regulator deck stops at a fixed count of accepted time points (11,000 for ``function``, 8,000 for ``load_step``, 4,000 for ``light`` and 5,000 for ``wakeup``), so a stopped run costs what its count costs. Every bench is far over the 8 CPU-minute budget. The ``sense`` samples took 10.5 s each on average, within 15 s.
+Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the latest ``.ci/run``, one ngspice thread each, sense core extracted, 319-cell controller. Each whole-regulator deck stops at a fixed count of accepted time points (11,000 for ``function``, 8,000 for ``load_step``, 4,000 for ``light`` and 5,000 for ``wakeup``), so a stopped run costs what its count costs. Every whole-regulator bench is over the 8 CPU-minute budget at its slowest corner. The ``sense`` samples took 3.1 s of analysis each on average, within 15 s.
 
 .. list-table::
    :header-rows: 1
@@ -180,27 +180,27 @@ Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the
      - ss_cold
      - ff_cold
    * - ``function``
-     - 2458 s
-     - 1480 s
-     - 2563 s
-     - 3700 s
+     - 1279 s
+     - 740 s
+     - 1276 s
+     - 1780 s
    * - ``load_step``
-     - 1999 s, stopped
-     - 1967 s, stopped
-     - 2025 s, stopped
-     - 2932 s, stopped
+     - 1007 s, stopped
+     - 923 s, stopped
+     - 1068 s, stopped
+     - 1484 s, stopped
    * - ``light``
-     - 844 s, stopped
-     - 836 s, stopped
-     - 1098 s, stopped
-     - 1544 s, stopped
+     - 488 s, stopped
+     - 453 s, stopped
+     - 522 s, stopped
+     - 708 s, stopped
    * - ``wakeup``
-     - 1440 s, stopped
-     - 1278 s, stopped
-     - 1367 s, stopped
-     - 1622 s, stopped
+     - 658 s, stopped
+     - 594 s, stopped
+     - 698 s, stopped
+     - 910 s, stopped
 
-The whole ``.ci/run`` (install, build, own tests and ``signoff run`` of both configurations, six simulations at once on an eight-core machine) took 94 minutes of wall time and 540 CPU-minutes from a clean clone, against the 60-minute aim and about 150 CPU-minutes. Two trace runs of ``function`` shared the machine for its first 34 minutes. The run before, with the 385-cell controller, took 121 minutes and 648 CPU-minutes with ``function`` at 12,000 points and ``light`` at 6,000.
+The whole ``.ci/run`` (install, build, own tests and ``signoff run`` of both configurations, six simulations at once on an eight-core machine) took 47 minutes of wall time and 258 CPU-minutes from a clean clone, against the 60-minute aim and about 150 CPU-minutes. Two simulations of the controller alone shared the machine throughout. The run before on the same circuits printed the same figures and took 94 minutes and 540 CPU-minutes, on a machine that two whole-regulator trace runs shared for its first 34 minutes. The cause of the twofold difference has not been traced. The run before that, with the 385-cell controller, took 121 minutes and 648 CPU-minutes with ``function`` at 12,000 points and ``light`` at 6,000.
 
 The first circuit took 916 s (``function``) and 443 s (``wakeup``) at tt in its sign-off run. The note on whole-regulator CPU time in ``doc/notes`` records what was tried and where the time points go.
 
