@@ -40,6 +40,23 @@ The trace also shows a fault of the control law that the flops only set off. Abo
 
 `function` at tt was also run whole on the sources of this release (the 319-cell controller and the lengthened kick switch in the bias) with bypass off, saving the outputs, the comparators and the 64 `unit_on` outputs. It reached 3 µs within its 11,000-point limit (3,635 s of analysis) and printed 1.472 V and 220 mV of ripple, so it still hunts. At 1783.0 ns the array went from 8 to 14 units, with time steps of about 0.1 ns and no droop, while `above` was falling through its threshold. An above event took it to 13 units 14 ns later, and 13 units held the output near 1.53 V for the 400 ns of the four-cycle wait. The doubling ticks then took the code to 5 and the output into the next droop at 2.5 µs, the windup described above. The step from 8 to 14 is not a step of the control law. It has not been traced, because that run saved no flop of the controller, and the Icarus and gate-level tests do not show it.
 
+## Controller alone with the regulator's time steps
+
+The controller was then run alone as transistors at tt, outside CI, with the sign-off options and the regulator's maximum step. Its inputs were 15 ns ramps with below and above each held high for 1 us and every input low for about 1 us between events, its units were compared with the RTL in Icarus at each check time, and every flop and latch output was watched for a change with no edge on its clock, set or reset. The runs are 5.8 us long:
+
+| Options (all with `method=gear klu`) | Maximum step | Flop changes with no edge | Accepted points | Analysis time |
+|---|---|---|---|---|
+| `bypass=1` (sign-off) | 5 ns | 2 | 8,720 | 487 s |
+| `bypass=1` | 2 ns | 28 | 10,890 | 638 s |
+| `bypass=1` | 1 ns | none | 12,478 | 650 s |
+| `bypass=0` | 5 ns | 1 | 8,721 | 903 s |
+| `bypass=0` | 1 ns | none | 12,489 | 1,032 s |
+| `bypass=1 chgtol=1e-16` | 5 ns | 9 | 55,437 | 2,528 s |
+| `bypass=1 reltol=1e-4` | 5 ns | 5 | 34,189 | 1,772 s |
+| `bypass=1 reltol=1e-4` | 2 ns | 4 | 38,082 | 2,095 s |
+
+The sign-off options reproduce the fault on the controller alone. Every change came 5 to 8 ns into one of the 15 ns input ramps, often several flops at the same point, and the first change of each group came right after a long step (1 to 2.7 ns). Neither bypass nor the charge and relative tolerances remove it, and the tighter tolerances cost three to five times the analysis time and made it more frequent. A maximum step of 1 ns removed it in both runs, at 1.3 times the analysis time of the sign-off options on this stimulus. The 2 ns run being the worst shows that the fault is not a smooth function of the step, so a clean run at 1 ns is evidence, not proof.
+
 ## Next steps
 
-Sign-off still runs with bypass, so the rows `function_tt` and `ripple` stay in `signoff/pending`. Dropping bypass costs 1.8 times the analysis time a point, which the whole-regulator benches cannot carry within their time-outs and the CI limit as they stand, the flop that still changed alone shows that bypass is not all of it, and the 319-cell controller showed a step of six units at a falling edge of `above` without bypass. The next step is a controller-alone deck with the whole-regulator time steps, to find which of bypass, `chgtol` and the maximum step keeps every flop still, at what cost a point. The burst windup goes to the review of the control law before any change is built.
+Sign-off still runs with the options and steps above, so the rows `function_tt` and `ripple` stay in `signoff/pending` and every whole-regulator figure of sign-off is suspect where the controller sits still through a slow comparator edge. The next step is the whole regulator with a 1 ns maximum step, first `function` at tt, to see whether the flops then stay still and the output settles at 2 mA, and what the quiet stretches then cost in points against the benches' point limits. The burst windup goes to the review of the control law only if the output still hunts once the flops stay still. The plant test in Icarus, with the controller's RTL, settles at 2 mA at tt, ff_cold and ss_hot with no droop, also with the comparators slowed to 14 ns.
