@@ -246,6 +246,55 @@ The droop burst was given with the specification to a reviewer who had no part i
 
 The law was built as amended by these findings: a droop commits I + n on its own pulse, with n of 1, 2, 4 or 8 decoded from I, and the pulse starts only from request flops. The departures made while building it are in the notes on the controller in ``doc/notes``. The Icarus step test covers B4 (RANGE during a climb and during a burst) and B5 (no pulse at either end of the code), and the plant test covers B1 to B3 at the tt, ff_cold and ss_hot unit currents.
 
+Review of the first above tick after a short climb
+---------------------------------------------------
+
+At tt the output hunted through the droop edge at 2 mA (the note on the limit cycle at tt). A droop climb of two units at codes 8 to 15 brought I to about the load, and the release check and the early above tick one CLK cycle later both counted the droop step's overshoot against it, because that overshoot decays only through the switches' own output conductance (about 100 ns at 2 mA at tt). The change makes the early above tick follow only a climb of four units or more, so a climb of one or two waits the four cycles of an ordinary window toggle. It was given with the specification to a reviewer who had no part in it, who worked the cases below in the Icarus plant, with the switch current following the 0.8 power of its drop where noted (that law puts the code 9 and 10 rests 56 mV apart at 2 mA, as the transistor trace does).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that must cover it
+   * - T1
+     - 50 to 600 µA in the low range at ff_cold with a high unit of 376 µA, 5 % above nominal, and the 0.8 power law. The droop at 389 ns after the step climbs from 10 to 12 low units, below ticks lift the code to 15 and an above event at 836 ns leaves 14, whose rest is near 1.464 V. Without the early tick the output reaches 1.445 V during the four-cycle wait, and the doubled ticks then come one cycle apart (13, 11, 9) while the output, with a time constant near 0.54 µs at 600 µA, has hardly moved. A droop follows at 1,712 ns and the output settles after 1.70 to 1.78 µs at every CLK phase, against 0.49 to 0.57 µs before the change. With the linear law nothing exceeds 1 µs.
+     - serious
+     - Not mended. The early tick that the change removes rescued this case only by chance. Spacing consecutive ticks in the low range by the output's return time was tried and fails the ss_hot 50 to 600 µA step of the plant test (1,174 ns). Reverting the change brings back the limit cycle at tt.
+     - Plant test case at four CLK phases, a listed miss; ``light`` at ff_cold.
+   * - T2
+     - The same hazard without any climb, before and after the change: 50 to 357 µA in the low range at ff_cold with the 0.8 power law. An above event at 881 ns takes the code from 10 to 9, whose rest is near 1.479 V, and the doubled ticks at 1,300, 1,400 and 1,500 ns take it to 4. A droop follows at 1,694 ns and the output settles after 1.69 to 1.85 µs.
+     - serious
+     - Not mended, as T1.
+     - Plant test case at four CLK phases, a listed miss.
+   * - T3
+     - Climbs of 4 and 8 still return to the code that drooped. At tt, 0 to 3.72 mA (18.6 units), a droop at code 17 climbs to 21, the release check leaves 20, and the early tick and its burst take the code to 17 by 1,022 ns, whose rest is at the droop edge. Only a below event at 1,086 ns prevents a second droop.
+     - moderate
+     - Not built. An early burst of n - 3 units would end one unit above the code that drooped, and the step test's case for the coarse tick would then expect 21.
+     - Step test; a plant sweep over 16 to 20 units at tt with the 0.8 power law.
+   * - T4
+     - ``coarse_mask`` is cleared only by a droop, a RANGE rescale, a below event or an above tick, so it can still arm a one-cycle tick and a burst at an unrelated above event over a microsecond after a climb of four. No failure was seen from it.
+     - minor
+     - Not built. Clearing it on every window event and below tick would stop it.
+     - Step test: a climb of four, a below tick, then an above event with no tick one cycle later.
+   * - T5
+     - 2 mA at tt with a need of 9.5 units. No fault found: the changed law toggles codes 9 and 10 with 30.9 to 31.4 mV of ripple and no droop, and with a runt on each fall of ``above`` it visits codes 8 to 10 with 36.7 to 41.5 mV. Over 8.5 to 10.5 units at ten CLK phases, ripple exceeds 50 mV in 3 of 210 runs, against 5 of 210 before the change.
+     - none
+     -
+     - ``function`` at tt.
+   * - T6
+     - Time above 1.442 V in the high range after a climb, and 0.5 to 5 mA at every corner. No fault found: the worst time above 1.442 V is 372 to 431 ns at ff_cold after the change (372 to 465 ns before) and the settling times are unchanged at tt and ss_hot over 71 and 111 loads.
+     - none
+     -
+     - ``load_step`` at every corner.
+
+The change was built as reviewed. The step test checks that the first above tick after a climb of two comes at the fifth CLK cycle, and the plant test holds T1 and T2 as listed misses. ``function`` at tt with the change printed 1.397 V and 35.1 mV of ripple (``signoff sim``, drawn core extracted, sign-off options), against 1.420 V and 212 mV before.
+
+A wider change was also tried and not taken. It dropped the release check's step, made the early tick follow only climbs of four or more, and made every above tick after a droop, until the next window event, remove one unit and restart the four-cycle wait. In the plant with one unit lost on every fall of ``above`` it hunted in 17 of 216 cases, against 132 of 216 for the law before and for the law as built, but the same ``function`` run at tt printed 1.462 V and 75.7 mV of ripple, because after a droop that left I two units over it took one unit off every 500 ns.
+
 Repairs of the first circuit
 ----------------------------
 

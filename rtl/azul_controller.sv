@@ -96,9 +96,13 @@ module azul_controller (
         else           quiet <= {quiet[2:0], 1'b1};
 
     // Tick below after one quiet cycle; above after four, or after one
-    // following a coarse climb. The comparator must be outside at this edge
-    // and the last one. No tick is raised where it could not move the code,
-    // so the pulse stays still at either end of the range.
+    // following a climb of four units or more. The comparator must be outside
+    // at this edge and the last one. No tick is raised where it could not move
+    // the code, so the pulse stays still at either end of the range.
+    //
+    // A climb of one or two leaves at most one unit over, as a window toggle
+    // does, and the droop step's overshoot can hold above for a cycle or two
+    // while I carries the load, so those climbs wait the four cycles.
     always_ff @(posedge clk or posedge clr_tick_below)
         if (clr_tick_below)
             req_tick_below <= 1'b0;
@@ -108,7 +112,7 @@ module azul_controller (
     always_ff @(posedge clk or posedge clr_tick_above)
         if (clr_tick_above)
             req_tick_above <= 1'b0;
-        else if (above && above_meta && (quiet[3] || (coarse_mask[0] && quiet[0])) && code != 7'd0 && !burst_on)
+        else if (above && above_meta && (quiet[3] || (coarse_mask[1] && quiet[0])) && code != 7'd0 && !burst_on)
             req_tick_above <= 1'b1;
 
     // Start the ring from a latch. A runt on the request sum either sets it,

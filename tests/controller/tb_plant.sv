@@ -11,8 +11,9 @@ module tb_plant;
 
     // Plant: 445 pF, window edges at +-15 mV, droop edge at -45 mV, 8 ns
     // comparators. The high unit carries unit_hi with the supply less 1.4 V
-    // across and scales with the drop, the low unit an eighth of it.
-    real vout = 0.0, vin = 1.8, unit_hi = 200e-6, cap = 445e-12, iload = 0.0;
+    // across and scales with the drop to the power alpha, the low unit an
+    // eighth of it.
+    real vout = 0.0, vin = 1.8, unit_hi = 200e-6, cap = 445e-12, iload = 0.0, alpha = 1.0;
     real unit, drive;
     int code, droops;
 
@@ -23,7 +24,7 @@ module tb_plant;
     always #0.1 begin
         code = $countones(unit_on);
         unit = sel_hi ? unit_hi : unit_hi / 8.0;
-        drive = vout < vin ? code * unit * (vin - vout) / (vin - 1.4) : 0.0;
+        drive = vout < vin ? code * unit * ((vin - vout) / (vin - 1.4)) ** alpha : 0.0;
         vout = vout + (drive - (vout > 0.0 ? iload : 0.0)) * 0.1e-9 / cap;
         if (vout < 0.0) vout = 0.0;
     end
@@ -207,6 +208,40 @@ module tb_plant;
             settle(2000);
             $display("tb_plant: %s EN on again into 0.5 mA: %.0f ns to settle", corner, settle_ns);
             check(settle_ns <= 1500.0, $sformatf("%s: EN on again settles within 1.5 us", corner));
+        end
+
+        // Step 50 to 600 uA at ff_cold with a unit 5 % above nominal and the
+        // switch current following the 0.8 power of its drop, which puts the
+        // code 9 and 10 rests 56 mV apart at 2 mA as the transistors do
+        alpha = 0.8;
+        unit_hi = 376e-6;
+        vin = 1.98;
+        for (int phase = 0; phase < 100; phase += 25) begin
+            vout = 0.0;
+            wake(0, 50e-6);
+            #1000 @(posedge clk);
+            #(phase) droops = 0;
+            ramp_load(600e-6);
+            settle(2000);
+            $display("tb_plant: ff_cold, 0.8 power, 376 uA unit, 50 to 600 uA %0d ns after CLK: %.0f ns to settle, %0d droops",
+                     phase, settle_ns, droops);
+            check_listed(settle_ns <= 1000.0, $sformatf("ff_cold, 0.8 power, 376 uA unit: 50 to 600 uA %0d ns after CLK back within 3 %% within 1 us", phase));
+        end
+
+        // Step 50 to 357 uA, eight low units at the nominal ff_cold unit, where
+        // the doubled above ticks after an above event come faster than the
+        // output returns
+        unit_hi = 357e-6;
+        for (int phase = 0; phase < 100; phase += 25) begin
+            vout = 0.0;
+            wake(0, 50e-6);
+            #1000 @(posedge clk);
+            #(phase) droops = 0;
+            ramp_load(357e-6);
+            settle(2000);
+            $display("tb_plant: ff_cold, 0.8 power, 50 to 357 uA %0d ns after CLK: %.0f ns to settle, %0d droops",
+                     phase, settle_ns, droops);
+            check_listed(settle_ns <= 1000.0, $sformatf("ff_cold, 0.8 power: 50 to 357 uA %0d ns after CLK back within 3 %% within 1 us", phase));
         end
 
         if (misses) $display("tb_plant: %0d listed misses", misses);

@@ -232,6 +232,21 @@ module tb_steps;
         above = 0;
         #100;
 
+        $display("tb_steps: first tick after a climb of two waits four cycles");
+        restart(1, 10);
+        droop = 1;
+        #20 droop = 0;
+        #100 expect_code(12, "climb of 2 from 10");
+        @(negedge clk);
+        above = 1;
+        #30 expect_code(11, "overshoot counted");
+        cycles(3);
+        #80 expect_code(11, "no tick within three cycles of a climb of two");
+        cycles(2);
+        #80 expect_code(10, "one unit off at the fifth cycle");
+        above = 0;
+        #100;
+
         $display("tb_steps: coarse tick stops with above");
         restart(1, 40);
         droop = 1;

@@ -57,6 +57,42 @@ The controller was then run alone as transistors at tt, outside CI, with the sig
 
 The sign-off options reproduce the fault on the controller alone. Every change came 5 to 8 ns into one of the 15 ns input ramps, often several flops at the same point, and the first change of each group came right after a long step (1 to 2.7 ns). Neither bypass nor the charge and relative tolerances remove it, and the tighter tolerances cost three to five times the analysis time and made it more frequent. A maximum step of 1 ns removed it in both runs, at 1.3 times the analysis time of the sign-off options on this stimulus. The 2 ns run being the worst shows that the fault is not a smooth function of the step, so a clean run at 1 ns is evidence, not proof.
 
-## Next steps
+## The whole regulator with a 1 ns step
 
-Sign-off still runs with the options and steps above, so the rows `function_tt` and `ripple` stay in `signoff/pending` and every whole-regulator figure of sign-off is suspect where the controller sits still through a slow comparator edge. The next step is the whole regulator with a 1 ns maximum step, first `function` at tt, to see whether the flops then stay still and the output settles at 2 mA, and what the quiet stretches then cost in points against the benches' point limits. The burst windup goes to the review of the control law only if the output still hunts once the flops stay still. The plant test in Icarus, with the controller's RTL, settles at 2 mA at tt, ff_cold and ss_hot with no droop, also with the comparators slowed to 14 ns.
+`function`, `load_step` and `wakeup` were then run whole at tt with `signoff sim` on the sources of this release, with a 1 ns maximum step, the sign-off options and the point limits raised to 20,000, outside CI:
+
+| Bench | Accepted points | CPU time | Figures |
+|---|---|---|---|
+| `function` | 11,133 | 22 min 50 s | 1.420 V, 211.9 mV of ripple, 33.9 mV dip under LO, `below` asserted 20.4 % of the last microsecond |
+| `load_step` | 15,459 | 30 min 18 s | 1.674 V before the step, 421 mV undershoot, 525.6 ns to settle, 18.7 % error, 1.763 V peak after the release |
+| `wakeup` | 10,234 | 21 min 56 s | 2,122 ns to settle, 1.548 V peak, bias up in 17.25 ns |
+
+The output still hunts at 2 mA with the flops held still, so the hunting is not only a fault of the simulator. A second `function` run with the 64 `unit_on` outputs and the three comparator outputs saved printed the same figures to the last digit. Its trace after the 2 mA step:
+
+| Time (ns) | Units on | VOUT (V) | What happens |
+|---|---|---|---|
+| 1090 to 1265 | 16 during each droop, 2 to 5 between | 1.30 to 1.39 | A train of five droops. P stays at 16 units, refreshed by the last window event at I = 1, which lifts the output only to LO, so `below` never falls and no window event or tick comes between droops. Each droop adds one unit. |
+| 1276 | 6 | 1.377 | A below edge adds one unit and refreshes P to 56 units. |
+| 1308 to 1320 | 56, then 6 | 1.336 to 1.531 | The next droop throws the output to 1.53 V. |
+| 1700 to 1712 | 64, then 10 | 1.342 to 1.553 | A droop at I = 8 climbs two units, to about the load. |
+| 1737.7 | 9 | 1.527 | The release check removes one unit, because the overshoot of P still holds `above`. |
+| 1851.6 | 8 | 1.440 | The first above tick after a climb of two, one CLK cycle on, removes another. |
+| 1898.6 | 7 | 1.405 | One more unit comes off as `above` falls, with no request of the control law behind it (see below). |
+| 2020 to 2032 | 64, then 10 | 1.340 to 1.552 | I = 8 falls back into the next droop, and the cycle repeats. |
+
+The controller's RTL was then driven in Icarus with the comparator outputs of this trace, sampled at every accepted time point, with CLK as on the bench and `ready` at 141.7 ns. The RTL's unit count matches the transistor array's at every change up to 1898 ns, so every step above is a step of the control law except the one at 1898.6 ns, which the RTL does not make. That step is a fault of the controller's transistors or of their time steps on a falling `above` edge, and it has not been traced to a node yet.
+
+The trace shows two faults of the control law. The overshoot of P after a droop holds `above` for one to two CLK cycles even when I carries the load, because it decays only through the switches' own output conductance, with a time constant of C·(VIN - VOUT)/I, about 100 ns at 2 mA at tt. The release check and the early above tick after a climb both count that overshoot against I, so a climb of two units at codes 8 to 15 is undone within two CLK cycles. A single lost unit then leaves I far enough under the load that the output falls from LO to the droop edge in 20 to 40 ns, ahead of any below tick.
+
+The Icarus plant test does not reproduce the hunting with the RTL as it stands, over 216 cases (unit currents of 180 to 270 µA at 1.8 V, window paths of 8 to 14 ns, droop paths of 7 to 11 ns and delay cells of 0.30 to 0.50 ns). With one unit lost on every fall of `above`, a model of the step at 1898.6 ns, 132 of the 216 cases hunt or fire droop in steady state. Without the release check's step, 16 of them do, but then the release from 5 to 0.5 mA at ff_cold no longer settles within 2.5 µs in the plant test, because after a droop at I = 1 to 2 the doubling above ticks take the code to 0, so that change was not taken.
+
+## Fix
+
+The first above tick after a climb of one or two units now waits four CLK cycles, as after any window event, and only a climb of four or more keeps the tick one cycle on (the review of this change is in the design review). `function` at tt with the change, run by `signoff sim` with the sign-off options and its own point limit, reached 3 µs in 11,022 points and 859 s of analysis and printed 1.397 V, 35.1 mV of ripple and a 1.0 mV dip under LO. Its trace climbs through five droops to I = 10, the release check leaves 9, and the code then toggles between 9 and 10 on window events about every 400 ns with no droop. No unit came off on a fall of `above` in that run.
+
+The step at 1898.6 ns was looked for in the controller alone, as transistors at tt with the sign-off options and a 1 ns maximum step, driven by the comparator outputs of the trace as piecewise-linear sources up to 1.95 µs. The controller committed the same codes as the regulator up to 1.86 µs, each within a few nanoseconds, and did not make the step at 1898.6 ns, so its cause lies in how the whole regulator's run reaches that point, and it is not traced.
+
+## Still open
+
+The law as built still loses a whole droop cycle to any single unit lost by a fault like the one at 1898.6 ns: in the plant with one unit lost on every fall of `above` it hunts in 132 of 216 cases, the same count as before the change. The release check's step, which counts the droop step's overshoot against I, is the main reason, and it stays because the plant test's release from 5 to 0.5 mA at ff_cold needs it. The review found two cases in the low range at ff_cold where doubled above ticks one cycle apart outrun the output, which are listed misses of the plant test.
+
