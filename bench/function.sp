@@ -31,7 +31,7 @@ xrail vin 0 vout vref en range clk azul_rail
 set num_threads=1
 save v(vout) v(vin) v(xrail.below)
 * Stop at a fixed count of time points, so a run costs the same everywhere
-stop after 11000
+stop after 14000
 tran 1n 3u 0 5n
 let reached = time[length(time) - 1]
 

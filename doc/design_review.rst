@@ -335,7 +335,7 @@ Each finding of the review of the first circuit is listed with the fix made in t
      - The phases of ``load_step`` and ``light`` were shortened and the benches print time points and iterations. Every whole-regulator deck now stops at a fixed count of accepted time points and prints only the figures whose windows it reached, so its cost and its verdict are the same on every machine. The benches start from rest (VIN ramped from 0 V, or ``uic`` in ``light``), because the operating point with the supply up converged to a false state drawing about 1 A at ff_cold, and every run there started from it. Trap and a looser ``chgtol`` were tried and dropped because they changed the figures. The budget is still missed. In a 1.6 µs profile of ``function`` at tt most time points fell where the output hunted between the droop edge and the top of the window after the step, so the cost now waits on the control law. A later trace of the same run at tt found controller flops that change state at single time points after long steps, with no clock or reset edge, and those changes start the hunting. The note on the limit cycle at tt lists them. With device bypass off the same run changed no code without a pulse edge and settled inside the window by 2 µs, at 1.8 times the analysis time a point, and one capture flop still changed alone, so sign-off keeps bypass until a controller-alone deck shows which option keeps every flop still.
      - `Simulation time`_ and the note on whole-regulator CPU time; measurement cases ``function_point_limit``, ``load_step_point_limit`` and ``wakeup_point_limit``.
    * - D10
-     - The release peak is printed as ``overshoot_mv``. Not mended: the plant test puts it at 1.76 V at tt, 1.92 V at ff_cold and 1.60 V at ss_hot, because a single above comparator and the 10 MHz watchdog remove units only after the four-cycle wait or the one-cycle wait after a climb. The 1.5 V aim is out of reach of three comparators, worked by hand at tt with 445 pF. About 25 units carry 5 mA, so the release leaves 4.5 mA of excess and the output rises at 10 mV/ns. It reaches UP during the 10 ns load edge, and the extracted window path adds about 5 ns at that slope, so the output is near 1.47 V before any unit can come off. At the above edge the controller cannot tell a release from the overshoot of a steady toggle, and a step of half the code there would throw a 2 mA toggle across the window. The only faster evidence is time spent above, and the event pulse, 16 ns a period at tt, is the shortest timer. A burst doubling once a pulse removes 31 units only after five pulses (80 ns), by which time the output is limited by VIN, near 1.76 V. Holding 1.5 V needs a fourth comparator at +45 mV that drops the array to a fraction of I while it is asserted, as ``droop`` raises it. Even that peaks near 1.445 V plus 10 mV/ns over its 6 ns path, about 1.51 V at tt, 10 mV over the aim.
+     - The release peak is printed as ``overshoot_mv``. Not mended: the plant test puts it at 1.76 V at tt, 1.92 V at ff_cold and 1.60 V at ss_hot, because a single above comparator and the 10 MHz watchdog remove units only after the four-cycle wait or the one-cycle wait after a climb. The 1.5 V aim is out of reach of three comparators, worked by hand at tt with 445 pF. About 25 units carry 5 mA, so the release leaves 4.5 mA of excess and the output rises at 10 mV/ns. It reaches UP during the 10 ns load edge, and the extracted window path adds about 5 ns at that slope, so the output is near 1.47 V before any unit can come off. At the above edge the controller cannot tell a release from the overshoot of a steady toggle, and a step of half the code there would throw a 2 mA toggle across the window. The only faster evidence is time spent above, and the event pulse, 16 ns a period at tt, is the shortest timer. A burst doubling once a pulse removes 31 units only after five pulses (80 ns), by which time the output is limited by VIN, near 1.76 V. Holding 1.5 V needs a fourth comparator at +45 mV that drops the array to a fraction of I while it is asserted, as ``droop`` raises it. Even that peaks near 1.445 V plus 10 mV/ns over its 6 ns path, about 1.51 V at tt, 10 mV over the aim. The note on the release peak repeats the bound at tt, ff_cold and ss_hot with the window comparator's rise time measured on a 4.5 mV/ns ramp (5.0 to 6.6 ns, drawn and extracted): a law that knew the new load and removed the excess at the first above edge would peak at 1.50 V through the window path and at 1.53 to 1.55 V through an event pulse, and the law as built peaks where the switches carry only the 0.5 mA left, VIN less a tenth of their drop at 1.4 V.
      - ``load_step`` at every corner; listed misses of the plant and gate-level tests.
    * - D11
      - The ring's start opened on the same falling edge that committed the burst count, so a runt pulse entered the line and the code flops took an unsettled value (49, or above 64). The ring now starts from a kit latch, requests are cleared in a window of the rising wave, every asynchronous input is captured by exactly one flop, and no flop clock comes from a gate. The comparators gained a hysteretic output stage whose edges stay under 0.6 ns at 0.005 mV/ns on the input (schematic). A later ``wakeup`` run at tt showed the capture and commit flops out of phase, after which no window step was ever committed and the pulse ran without a stop. Each flop of that pair now loads from the other instead of toggling, so the pair is back in phase at the next pulse.

@@ -206,7 +206,7 @@ module tb_plant;
             #300 check(code == 0, $sformatf("%s: EN low opens every switch", corner));
             en = 1;
             settle(2000);
-            $display("tb_plant: %s EN on again into 0.5 mA: %.0f ns to settle", corner, settle_ns);
+            $display("tb_plant: %s EN on again into %.2f mA: %.0f ns to settle", corner, iload * 1e3, settle_ns);
             check(settle_ns <= 1500.0, $sformatf("%s: EN on again settles within 1.5 us", corner));
         end
 

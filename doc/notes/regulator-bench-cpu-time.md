@@ -37,3 +37,7 @@ The cost itself is still open. A 1.6 µs run of `function` at tt (`signoff sim`,
 ## Sign-off run with point limits
 
 The `.ci/run` of the release with point limits took 121 minutes of wall time and 648 CPU-minutes on eight cores. Its per-bench times are in the design review. Only `function` at ss_hot, ss_cold and ff_cold ran to the end, the last needing 9,973 points. `light` was then cut from 6,000 to 4,000 points and `function` from 12,000 to 11,000, which changes no verdict, and the benches were reordered so that the longest start first. That setting has not been run whole.
+
+## Point limit of `function` raised
+
+With the first above tick after a short climb waiting four cycles, `function` at tt reached 3 µs in 11,022 accepted points (`signoff sim` at tt, drawn core extracted, sign-off options), so at 11,000 it stopped just short and printed nothing. Its limit is now 14,000, which leaves room for runs that take a few more events. That run took 1344 s of analysis on a machine that five other simulations shared, and 859 s for the same count when it ran with fewer.

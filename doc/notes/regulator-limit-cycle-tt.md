@@ -96,3 +96,5 @@ The step at 1898.6 ns was looked for in the controller alone, as transistors at 
 
 The law as built still loses a whole droop cycle to any single unit lost by a fault like the one at 1898.6 ns: in the plant with one unit lost on every fall of `above` it hunts in 132 of 216 cases, the same count as before the change. The release check's step, which counts the droop step's overshoot against I, is the main reason, and it stays because the plant test's release from 5 to 0.5 mA at ff_cold needs it. The review found two cases in the low range at ff_cold where doubled above ticks one cycle apart outrun the output, which are listed misses of the plant test.
 
+
+The 1 ns maximum step that removed the flop changes on the controller alone does not remove them in the whole regulator. A traced `wakeup` at tt with a 1 ns step (the note on the wake-up overshoot) saw `req_above` set twice with `above` steady high, each time about 0.7 ns before `above` began to fall, and with bypass off five flops took their input on an edge that should not clock them, each one time point before the clock had moved 5 mV from its rail. So in the whole regulator the changes come as a comparator output starts to move, not only after a long step, and their cause is still not traced.
