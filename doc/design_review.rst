@@ -295,6 +295,83 @@ The change was built as reviewed. The step test checks that the first above tick
 
 A wider change was also tried and not taken. It dropped the release check's step, made the early tick follow only climbs of four or more, and made every above tick after a droop, until the next window event, remove one unit and restart the four-cycle wait. In the plant with one unit lost on every fall of ``above`` it hunted in 17 of 216 cases, against 132 of 216 for the law before and for the law as built, but the same ``function`` run at tt printed 1.462 V and 75.7 mV of ripple, because after a droop that left I two units over it took one unit off every 500 ns.
 
+Review of a wake-up change
+--------------------------
+
+At wake-up the watchdog doubles the droop step while the output is still charging, and every droop climb afterwards turns on 8(I + 1) units, five to nine times a 1 mA load (the note on the wake-up overshoot). Two rules limited to the wake-up were proposed: during the droop asserted at reset release, a tick doubles P only every second tick, and until the first above event or tick a window event sets P to 8 units. The change was given with the specification to a reviewer who had no part in it, who worked the cases below in the Icarus plant, with the unit current saturating at a large drop and a slow first droop release as fitted to the transistor trace at tt ("sat" below). Nothing was run as transistors. The main case improves: at tt, 1 mA from 0 V, the peak falls from 1.505 to 1.536 V to 1.444 to 1.446 V and settling from 821 to 880 ns to 609 to 661 ns over ten CLK phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that must cover it
+   * - W1
+     - The wake-up state clears only at an above event, which may never come. At ss_hot, sat, 1 mA, the output rests at 1.413 V with no event and P stays 8 at every phase, so a 1 to 5 mA step at 3 µs undershoots by 828 mV, against 111 mV as built. The same holds at tt with the linear unit, at 5 mA and at 600 µA in the low range.
+     - serious
+     - End the state on a condition that always comes, such as one whole CLK cycle inside the window, and refresh P then. A variant that does so clears by 1.32 µs at ss_hot and gives 123 mV, and was not run through every case.
+     - Plant case: wake into 1 mA at ss_hot, rest, step to 5 mA. ``load_step`` at ss_hot.
+   * - W2
+     - The pulse that ends the state still sets P to 8, so a 5 mA step after it at ss_hot undershoots by 200 mV (124 mV as built).
+     - serious
+     - Take P from the new state in that commit (123 mV).
+     - As W1, and a step test of P on that pulse.
+   * - W3
+     - The longer start-up droop raises I by more ticks, so at tt the 0.5 mA wake-up of ``load_step`` leaves I at 4 against 2.5 units, takes 1.48 µs to settle (0.46 to 0.50 µs as built), and the 5 mA step meets it: 287 to 342 mV against 127 to 129 mV.
+     - serious
+     - None found. A tick that does not double P could also leave I alone, which was not tried.
+     - The ``load_step`` timeline in the plant at four phases a corner; ``load_step`` at tt.
+   * - W4
+     - ``ready`` is not tied to CLK, so at some phase a doubling still lands just before the crossing. At ff_cold, sat, two of ten phases peak at 1.512 to 1.551 V, as built 1.534 to 1.554 V.
+     - serious
+     - None within this change. The 18 to 20 ns first droop release must be traced.
+     - Plant wake-up at ten phases a corner; ``wakeup`` at ff_cold at two ``ready`` phases.
+   * - W5
+     - A climb made only of below edges leaves P at 8, so seven checks of the step test fail (a droop from codes 3 to 32 shows 8 to 40 units where 32 or 64 are expected).
+     - moderate
+     - Decide the rule after a climb with no above event, then update the step test.
+     - Step test.
+   * - W6
+     - EN rises with the output already inside the window and no load, so no pulse runs and P keeps 8. A 5 mA step at 1 µs undershoots by 398 to 1,304 mV, against 141 to 622 mV as built, which also keeps P at its reset value.
+     - moderate
+     - End the wake-up on the first CLK cycle after ``ready`` with ``droop`` low, and load P from I. The law as built needs the same at reset release.
+     - Plant cases starting at 1.40 and 1.43 V; ``light`` starts at 1.395 V.
+   * - W7
+     - Light and low-range wake-ups get slower: 50 µA in the low range at tt peaks at 1.497 V and settles in 2,061 ns (1.440 V and 638 ns as built).
+     - moderate
+     - No limit covers them. W3's remedy would apply.
+     - Plant wake-ups at 0, 50 and 600 µA.
+   * - W8
+     - A 5 mA step at 700 ns during the wake-up at tt undershoots by 1,055 mV (116 mV as built). Steps inside the start-up droop fail under both laws.
+     - serious
+     - The 700 ns case is W1 and W2. Steps inside the start-up droop are a gap in both laws that no limit covers.
+     - Plant case with the step at several times after EN.
+   * - W9
+     - RANGE from low to high during a 600 µA wake-up keeps P at 32 rows of high-bank units: 1.876 V at ff_cold, as the law as built already does earlier in the wake-up (1.873 V).
+     - moderate
+     - Existing fault: P is not rescaled on RANGE during a droop.
+     - Plant case with RANGE changing during the start-up droop.
+   * - W10
+     - The change adds 16 cells (335 against 319 and a 300-cell budget).
+     - moderate
+     - The budget is already missed.
+     - ``make synth``.
+   * - W11
+     - A 5 mA wake-up takes 1.48 to 1.79 µs at tt (0.82 to 0.93 µs as built).
+     - minor
+     - No limit covers it.
+     - Plant test.
+   * - W12
+     - EN dropped for 50 ns during the wake-up.
+     - none
+     - Reset covers it.
+     - Plant case of this review.
+
+The change is not built. Rule 1 alone leaves tt at 1.516 V and ff_cold at 1.534 to 1.551 V, and a first droop release of 10 ns instead of 18 leaves the law as built at 1.505 V at tt and 1.520 V at ff_cold, so no smaller change at the cause was found. The wake-up rows stay open until a law answers W1 to W4 and W8, and W6 and W9 are faults of the law as built that stand on their own.
+
 Repairs of the first circuit
 ----------------------------
 

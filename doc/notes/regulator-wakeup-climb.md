@@ -132,3 +132,7 @@ Other trials in the same plant were weaker. Holding P at 8 through the whole sta
 - The cause of the flops that change on the wrong edge. Neither their internal nodes nor the comparators' inner nodes were saved.
 - The cause of the droop comparator's 18 ns release after start-up. The ladder's DR tap and the comparator's first stage were not saved.
 - `load_step`, `function` and `light` with the change.
+
+## Status
+
+The proposed change was reviewed in the Icarus plant before any build (the design review, "Review of a wake-up change"). It keeps the wake-up at tt under 1.45 V, but its wake-up state can stay set for good and leave P at 8 for a later load step, the longer start-up droop over-climbs I before a step, and at some CLK phases a doubling still lands just before the crossing at ff_cold. It is not built, and the wake-up rows stay open.
