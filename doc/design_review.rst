@@ -395,7 +395,7 @@ Each finding of the review of the first circuit is listed with the fix made in t
      - ``comparator`` bench at every corner; ``function`` at ff_cold; ``sense`` over 30 samples at every corner (smallest LO-to-droop spacing 18.3 mV at ff_cold, schematic).
    * - D4
      - Not traced on the waveform. With the droop climb (D5) and the controller fixes (D11) ``function`` at ss_hot printed 10.2 mV of ripple at 1.414 V in the latest sign-off run, against 118 mV before.
-     - ``function`` at ss_hot in the sign-off run. The load sweep of D8 is built and was not run.
+     - ``function`` at ss_hot in the sign-off run. With the first above tick after a short climb waiting four cycles, ``function`` at ss_hot printed 128 mV (``signoff sim``, extracted core), so the ripple at ss_hot is open again; it is not traced.
    * - D5
      - The droop climb of the review above. The plant test settles 0.5 to 5 mA and 50 to 600 µA within 1 µs at the tt, ff_cold and ss_hot unit currents.
      - ``load_step`` and ``light`` print ``settle_ns`` after their steps. The Icarus plant test and the gate-level test.
@@ -407,7 +407,7 @@ Each finding of the review of the first circuit is listed with the fix made in t
      - ``sense`` over 30 samples: edge sigma 4 to 6 mV at the output (17 to 20 mV before), ``mid_mv`` -9.0 to +16.0 mV over every corner, schematic.
    * - D8
      - ``make sweep`` runs ``bench/sweep.sp`` at ten loads across one unit at ff_cold and ss_hot and prints the ripple, the lowest and highest code and the droop edges.
-     - Not run in this release; listed as open.
+     - Run at ff_cold only (the note on the load sweep at ff_cold): 3.6 to 99.0 mV of ripple and no droop, above 50 mV at five of the ten loads, where the code moves between 5 and 7 around a load of 5.6 units. ss_hot not run. Listed as open.
    * - D9
      - The phases of ``load_step`` and ``light`` were shortened and the benches print time points and iterations. Every whole-regulator deck now stops at a fixed count of accepted time points and prints only the figures whose windows it reached, so its cost and its verdict are the same on every machine. The benches start from rest (VIN ramped from 0 V, or ``uic`` in ``light``), because the operating point with the supply up converged to a false state drawing about 1 A at ff_cold, and every run there started from it. Trap and a looser ``chgtol`` were tried and dropped because they changed the figures. The budget is still missed. In a 1.6 µs profile of ``function`` at tt most time points fell where the output hunted between the droop edge and the top of the window after the step, so the cost now waits on the control law. A later trace of the same run at tt found controller flops that change state at single time points after long steps, with no clock or reset edge, and those changes start the hunting. The note on the limit cycle at tt lists them. With device bypass off the same run changed no code without a pulse edge and settled inside the window by 2 µs, at 1.8 times the analysis time a point, and one capture flop still changed alone, so sign-off keeps bypass until a controller-alone deck shows which option keeps every flop still.
      - `Simulation time`_ and the note on whole-regulator CPU time; measurement cases ``function_point_limit``, ``load_step_point_limit`` and ``wakeup_point_limit``.

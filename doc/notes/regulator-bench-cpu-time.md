@@ -40,4 +40,4 @@ The `.ci/run` of the release with point limits took 121 minutes of wall time and
 
 ## Point limit of `function` raised
 
-With the first above tick after a short climb waiting four cycles, `function` at tt reached 3 µs in 11,022 accepted points (`signoff sim` at tt, drawn core extracted, sign-off options), so at 11,000 it stopped just short and printed nothing. Its limit is now 14,000, which leaves room for runs that take a few more events. That run took 1344 s of analysis on a machine that five other simulations shared, and 859 s for the same count when it ran with fewer.
+With the first above tick after a short climb waiting four cycles, `function` at tt reached 3 µs in 11,022 points as `rusage tranpoints` counts them (`signoff sim` at tt, drawn core extracted, sign-off options), at the edge of its 11,000-point limit. Its limit is now 14,000. The runs at the other corners then printed 11,389 to 14,312 points and all reached 3 µs, and sweep runs limited to 12,000 printed up to 14,979, so the count that `stop after` keeps is not the one that `rusage` prints, and a run stops later than its number suggests. Whether 11,000 would have cut the tt run short was not tried. That run took 1344 s of analysis on a machine that five other simulations shared, and 859 s for the same count when it ran with fewer.

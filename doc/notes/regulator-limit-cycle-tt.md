@@ -92,6 +92,19 @@ The first above tick after a climb of one or two units now waits four CLK cycles
 
 The step at 1898.6 ns was looked for in the controller alone, as transistors at tt with the sign-off options and a 1 ns maximum step, driven by the comparator outputs of the trace as piecewise-linear sources up to 1.95 µs. The controller committed the same codes as the regulator up to 1.86 µs, each within a few nanoseconds, and did not make the step at 1898.6 ns, so its cause lies in how the whole regulator's run reaches that point, and it is not traced.
 
+## The change at every corner
+
+`function` was then run at each corner with the change (`signoff sim`, one corner at a time, drawn core extracted, sign-off options, 14,000-point limit), on a machine that four to six other simulations shared:
+
+| Corner | Mean | Ripple | Dip under LO | Before the change (sign-off run) | Points | Analysis time |
+|---|---|---|---|---|---|---|
+| tt | 1.397 V | 35.1 mV | 1.0 mV | 1.469 V, 221 mV | 11,022 | 1344 s |
+| ff_cold | 1.403 V | 64.4 mV | 1.2 mV | 1.418 V, 76.4 mV | 14,284 | 2974 s |
+| ss_hot | 1.392 V | 128.4 mV | 34.3 mV | 1.399 V, 23.1 mV | 11,389 | 1535 s |
+| ss_cold | 1.398 V | 80.0 mV | 9.9 mV | 1.399 V, 34.2 mV | 14,312 | 1865 s |
+
+The mean is now inside the 3 % band at every corner, but the ripple misses at ff_cold, ss_hot and ss_cold. At ss_hot the output reached 1.341 V in the last microsecond, under the droop edge, and `below` was asserted 36 % of that time. A 2 mA load needs about 19 units at ss_hot, where a droop climbs four and the change does not act, so the change can have moved the ss_hot run only through an earlier part of it, or through the flop changes with no clock edge. These runs saved no controller node, and the difference is not traced. At ff_cold the code moves between 5 and 7 (the note on the load sweep at ff_cold).
+
 ## Still open
 
 The law as built still loses a whole droop cycle to any single unit lost by a fault like the one at 1898.6 ns: in the plant with one unit lost on every fall of `above` it hunts in 132 of 216 cases, the same count as before the change. The release check's step, which counts the droop step's overshoot against I, is the main reason, and it stays because the plant test's release from 5 to 0.5 mA at ff_cold needs it. The review found two cases in the low range at ff_cold where doubled above ticks one cycle apart outrun the output, which are listed misses of the plant test.
