@@ -169,7 +169,7 @@ CLK stopped
 Simulation time
 ---------------
 
-Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the latest ``.ci/run``, one ngspice thread each, sense core extracted, 319-cell controller. Each whole-regulator deck stops at a fixed count of accepted time points (11,000 for ``function``, 8,000 for ``load_step``, 4,000 for ``light`` and 5,000 for ``wakeup``), so a stopped run costs what its count costs. Every whole-regulator bench is over the 8 CPU-minute budget at its slowest corner. The ``sense`` samples took 3.1 s of analysis each on average, within 15 s.
+Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the latest ``.ci/run``, one ngspice thread each, sense core extracted, 319-cell controller, with the first above tick after a short climb waiting four cycles. Each whole-regulator deck stops at a fixed count of time points (14,000 for ``function``, 8,000 for ``load_step``, 4,000 for ``light`` and 5,000 for ``wakeup``), and the counts that ``rusage`` prints run past those limits, because ``stop after`` counts differently. Every whole-regulator bench is over the 8 CPU-minute budget at its slowest corner. The ``sense`` samples took 12.1 to 16.4 s of analysis each on average at the four corners, over 15 s at ff_cold, against 3.1 s in the run before; they ran at the end, beside the wake-up runs and the fault run, and the cause of the difference is not traced.
 
 .. list-table::
    :header-rows: 1
@@ -180,27 +180,27 @@ Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the
      - ss_cold
      - ff_cold
    * - ``function``
-     - 1279 s
-     - 740 s
-     - 1276 s
-     - 1780 s
+     - 1623 s, 11,022 points
+     - 1684 s, 11,389
+     - 2422 s, 14,312
+     - 3356 s, 14,284
    * - ``load_step``
-     - 1007 s, stopped
-     - 923 s, stopped
-     - 1068 s, stopped
-     - 1484 s, stopped
+     - 1706 s, stopped
+     - 1556 s, stopped
+     - 1920 s, stopped
+     - 2652 s, stopped
    * - ``light``
-     - 488 s, stopped
-     - 453 s, stopped
-     - 522 s, stopped
-     - 708 s, stopped
+     - 871 s, stopped
+     - 772 s, stopped
+     - 968 s, stopped
+     - 1322 s, stopped
    * - ``wakeup``
-     - 658 s, stopped
-     - 594 s, stopped
-     - 698 s, stopped
-     - 910 s, stopped
+     - 1232 s, stopped
+     - 1177 s, stopped
+     - 1354 s, stopped
+     - 1589 s, stopped
 
-The whole ``.ci/run`` (install, build, own tests and ``signoff run`` of both configurations, six simulations at once on an eight-core machine) took 47 minutes of wall time and 258 CPU-minutes from a clean clone, against the 60-minute aim and about 150 CPU-minutes. Two simulations of the controller alone shared the machine throughout. The run before on the same circuits printed the same figures and took 94 minutes and 540 CPU-minutes, on a machine that two whole-regulator trace runs shared for its first 34 minutes. The cause of the twofold difference has not been traced. The run before that, with the 385-cell controller, took 121 minutes and 648 CPU-minutes with ``function`` at 12,000 points and ``light`` at 6,000.
+The whole ``.ci/run`` (install, build, own tests and ``signoff run`` of both configurations, six simulations at once on an eight-core machine, nothing else running) took 89 minutes of wall time and 498 CPU-minutes from a clean clone, against the 60-minute aim and about 150 CPU-minutes. The run before, with ``function`` limited to 11,000 points and the law before the change of the first above tick, took 47 minutes and 258 CPU-minutes; ``function`` then took 740 to 1780 s and the other benches 453 to 1484 s. Every bench took longer a point in this run, ``function`` at ff_cold 3356 s for 14,284 points against 1780 s for 9,973, and that is not traced either; the same ``function`` runs by ``signoff sim`` one at a time beside four to six other simulations took 1344 to 2974 s.
 
 The first circuit took 916 s (``function``) and 443 s (``wakeup``) at tt in its sign-off run. The note on whole-regulator CPU time in ``doc/notes`` records what was tried and where the time points go.
 
@@ -427,7 +427,7 @@ Each finding of the review of the first circuit is listed with the fix made in t
 Results
 -------
 
-This release has the whole sense core drawn and simulated extracted, the 319-cell controller, the bias with its lengthened kick switch, and benches that stop at a fixed count of accepted time points and start from rest. The figures below come from one ``.ci/run`` on a clean clone of it. "Stopped" means that the run reached its point limit before the window of that figure.
+This release has the whole sense core drawn and simulated extracted, the 319-cell controller with the first above tick after a climb of one or two units waiting four CLK cycles, and benches that stop at a fixed count of time points and start from rest. The figures below come from one ``.ci/run`` on a clean clone of it. "Stopped" means that the run reached its point limit before the window of that figure.
 
 .. list-table::
    :header-rows: 1
@@ -438,13 +438,13 @@ This release has the whole sense core drawn and simulated extracted, the 319-cel
      - ss_cold
      - ff_cold
    * - ``function``
-     - 1.469 V, 221 mV ripple
-     - 1.399 V, 23.1 mV
-     - 1.399 V, 34.2 mV
-     - 1.418 V, 76.4 mV
+     - 1.397 V, 35.1 mV ripple
+     - 1.392 V, 128 mV
+     - 1.398 V, 80.0 mV
+     - 1.403 V, 64.4 mV
    * - ``load_step`` undershoot
-     - 131 mV
-     - 166 mV
+     - 124 mV
+     - 180 mV
      - stopped before 2 µs
      - stopped before 2 µs
    * - ``load_step`` levels and settling
@@ -460,21 +460,26 @@ This release has the whole sense core drawn and simulated extracted, the 319-cel
    * - ``wakeup`` bias start-up
      - 17.3 ns
      - 26.4 ns
-     - 32.4 ns
+     - 32.5 ns
      - 12.5 ns
    * - ``wakeup`` settling and peak
      - stopped before 2.5 µs
      - stopped before 2.5 µs
      - stopped before 2.5 µs
      - stopped before 2.5 µs
+   * - ``bias`` loop phase margin
+     - 94.5 degrees
+     - 95.0
+     - 94.1
+     - 95.2
    * - ``sense`` (30 samples, extracted)
      - smallest gap 17.0 mV
      - 18.3 mV
      - 14.4 mV
      - 15.7 mV
 
-At tt ``function`` now reaches 3 µs within its point limit and prints 1.469 V, 221 mV of ripple and a 39.4 mV dip under LO: the output limit-cycles through the droop edge at 2 mA. The note on the limit cycle at tt traces it to controller flops that change state with no clock edge and to above ticks that wind the code down past the load. At ff_cold the 2 mA ripple is 76.4 mV, against 39.1 mV in the release before, with a dip under LO of 1.3 mV, and has not been traced.
+``function`` now meets its row at every corner, and the ripple misses at ss_hot, ss_cold and ff_cold. The dip under LO after a below event is 1.0 mV at tt, 34.3 mV at ss_hot, 9.9 mV at ss_cold and 1.2 mV at ff_cold. The note on the limit cycle at tt compares these runs with the release before, and the note on the load sweep at ff_cold shows the code moving between 5 and 7 there. ``azul_sense`` ended ``SIGNOFF PASS`` and ``azul_rail`` ``SIGNOFF OPEN``.
 
-Before this release the wake-up at tt was traced on a 2.5 µs run (the note on the output resting under the window). After the droop climb the output hunted between the droop edge and the top of the window until about 1 µs, and from 1.65 µs the capture and commit flops were out of phase, so every above tick ran the pulse without committing a step and the output climbed to 1.48 V. The flops are mended in this release; the whole wake-up has not been rerun to its end.
+Before this release the wake-up at tt was traced on a 2.5 µs run (the note on the output resting under the window). After the droop climb the output hunted between the droop edge and the top of the window until about 1 µs, and from 1.65 µs the capture and commit flops were out of phase, so every above tick ran the pulse without committing a step and the output climbed to 1.48 V. The flops are mended in this release. A traced wake-up of this release to 1.6 µs at tt and 1 µs at ff_cold peaked at 1.541 and 1.554 V (the note on the wake-up overshoot); the whole 2.5 µs bench still stops at its point limit.
 
 The drawn comparators take 11.0 to 13.9 ns on the window path and 7.3 to 9.8 ns on the droop path at tt, ff_cold and ss_hot, 34 to 47 % more than their schematics (``comparator`` bench). The drawn bias raised READY in 103, 174, 121 and 90 ns at tt, ss_hot, ss_cold and ff_cold. With its kick switch MN16 lengthened to L=1 it raises READY in 79, 122, 94 and 70 ns (bias bench, extracted), within the 150 ns budget.

@@ -21,9 +21,9 @@ Figures from one `.ci/run` on a clean clone of this release (the `signoff run` o
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `function.vout_v` (function_tt, function) | 1.358 to 1.442 V | 1.469 V | 1.399 V | 1.399 V | 1.418 V |
-| `function.ripple_mv` (ripple) | at most 50 mV | 221 mV | 23.1 mV | 34.2 mV | 76.4 mV |
-| `load_step.undershoot_mv` (undershoot) | at most 200 mV | 131 mV | 166 mV | stopped before 2 µs | stopped before 2 µs |
+| `function.vout_v` (function_tt, function) | 1.358 to 1.442 V | 1.397 V | 1.392 V | 1.398 V | 1.403 V |
+| `function.ripple_mv` (ripple) | at most 50 mV | 35.1 mV | 128 mV | 80.0 mV | 64.4 mV |
+| `load_step.undershoot_mv` (undershoot) | at most 200 mV | 124 mV | 180 mV | stopped before 2 µs | stopped before 2 µs |
 | `load_step.error_pct` (regulation_high) | at most 3 % | stopped before 3 µs | stopped | stopped | stopped |
 | `light.error_pct`, `light.iq_ua` (regulation_low, quiescent) | at most 3 %, 110 µA | stopped before 7 µs | stopped | stopped | stopped |
 | `wakeup.settle_ns`, `wakeup.peak_v` (wakeup_time, wakeup_peak) | 1500 ns, 1.5 V | stopped before 2.5 µs | stopped | stopped | stopped |
@@ -32,9 +32,9 @@ Figures from one `.ci/run` on a clean clone of this release (the `signoff run` o
 | `sense.gap_mv`, smallest of 30 samples (window_gap) | at least 10 mV | 17.0 mV | 18.3 mV | 14.4 mV | 15.7 mV |
 | `model.undershoot_error_pct` (model_agreement) | at most 20 % | no value: the model is not built | | | |
 
-`signoff run signoff/azul_sense.toml` ended `SIGNOFF PASS`: DRC, LVS and extraction of the four drawn cells, `sense_window` on the extracted core and the planted layout fault. At tt the output limit-cycles through the droop edge at 2 mA. A trace of that run showed controller flops changing state at single time points with no clock edge, and above ticks that wind the code down past the load (the note on the limit cycle at tt in `doc/notes`).
+`signoff run signoff/azul_sense.toml` ended `SIGNOFF PASS`: DRC, LVS and extraction of the four drawn cells, `sense_window` on the extracted core and the planted layout fault.
 
-At 2 mA the output toggles across `below` at every corner (`below` asserted 8.8 % of the last microsecond at ss_hot, 25.5 % at ss_cold and 5.2 % at ff_cold), and at ff_cold the ripple of 76.4 mV misses its row. The whole-regulator benches are far over their CPU budget, because after each step the output hunts between the droop edge and the top of the window (see the note on whole-regulator CPU time in `doc/notes`).
+The output regulates 2 mA inside the 3 % band at every corner. The ripple is within 50 mV only at tt. At ff_cold the code moves between 5 and 7 around a load of 5.6 units (the note on the load sweep at ff_cold), and at ss_hot and ss_cold the output falls a further 34.3 and 9.9 mV after `below` rises, and reached 1.341 V at ss_hot, under the droop edge. That ss_hot and ss_cold ripple was 23.1 and 34.2 mV before the first above tick after a climb of one or two units was made to wait four CLK cycles, and the difference is not traced. `load_step`, `light` and `wakeup` still stop at their point limits before the windows of most figures. Traced wake-ups with a 1 ns step peak at 1.541 V at tt and 1.554 V at ff_cold (the note on the wake-up overshoot), so the wake-up rows are not met either. The whole-regulator benches are far over their CPU budget (see the note on whole-regulator CPU time in `doc/notes`).
 
 ![VOUT, code and load of the main run at tt](doc/function_tt.png)
 
