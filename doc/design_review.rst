@@ -424,6 +424,20 @@ Each finding of the review of the first circuit is listed with the fix made in t
      - Every whole-regulator bench sinks its load as I·tanh(VOUT/0.1 V), so the sink falls to zero at 0 V.
      - ``wakeup`` and ``load_step`` at every corner.
 
+Findings on the released circuits
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Case
+     - Finding and fix
+     - Covering run
+   * - Step on an unsettled output
+     - ``load_step`` steps 1.5 µs after EN, before the wake-up may have settled, so ``undershoot_mv`` moves with the time step. Not mended; the results and the pending row say so.
+     - ``load_step`` at tt with a 0.5 ns maximum step: 213.7 mV.
+
 Results
 -------
 

@@ -32,6 +32,8 @@ Figures from one `.ci/run` on a clean clone of this release (the `signoff run` o
 | `sense.gap_mv`, smallest of 30 samples (window_gap) | at least 10 mV | 17.0 mV | 18.3 mV | 14.4 mV | 15.7 mV |
 | `model.undershoot_error_pct` (model_agreement) | at most 20 % | no value: the model is not built | | | |
 
+The `load_step` figures come from a step that lands 1.5 µs after EN, where the output may not have settled from the wake-up, so they move with the time step. At tt, a run of the same deck with its maximum step cut from 5 ns to 0.5 ns and no point limit found the output at 1.474 V before the step and printed 213.7 mV, over the 200 mV limit by the deck's own measure.
+
 `signoff run signoff/azul_sense.toml` ended `SIGNOFF PASS`: DRC, LVS and extraction of the four drawn cells, `sense_window` on the extracted core and the planted layout fault.
 
 The output regulates 2 mA inside the 3 % band at every corner. The ripple is within 50 mV only at tt. At ff_cold the code moves between 5 and 7 around a load of 5.6 units (the note on the load sweep at ff_cold), and at ss_hot and ss_cold the output falls a further 34.3 and 9.9 mV after `below` rises, and reached 1.341 V at ss_hot, under the droop edge. That ss_hot and ss_cold ripple was 23.1 and 34.2 mV before the first above tick after a climb of one or two units was made to wait four CLK cycles, and the difference is not traced. `load_step`, `light` and `wakeup` still stop at their point limits before the windows of most figures. Traced wake-ups with a 1 ns step peak at 1.541 V at tt and 1.554 V at ff_cold (the note on the wake-up overshoot), so the wake-up rows are not met either. The whole-regulator benches are far over their CPU budget (see the note on whole-regulator CPU time in `doc/notes`).
