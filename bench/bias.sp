@@ -5,9 +5,9 @@ Vvin vin_src 0 {vdd}
 Rvin vin_src vin 1
 Vladder vin vin_ladder 0
 
-* enable edge at 20 ns
+* enable edge at 20 ns, driven as a standard cell drives it; the edge is set below
 Ven en_src 0 pwl(0 0 20n 0 21n {vdd})
-Ren en_src en 1k
+Ren en_src en 500
 
 * output held at 1.4 V
 Vout vout_src 0 1.4
@@ -58,7 +58,7 @@ Vinject copy_gate copy_drive dc 0 ac 0
 Iinject 0 copy_gate dc 0 ac 0
 
 .options method=gear
-.save v(en) v(ready) v(vout) v(up) v(lo) v(dr) v(xladder.mid) i(vvin) i(vladder) i(vprobe) i(vwake)
+.save v(vin_src) v(en) v(ready) v(vout) v(up) v(lo) v(dr) v(xladder.mid) i(vvin) i(vladder) i(vprobe) i(vwake)
 .save v(copy_drive) v(copy_gate) i(vinject) i(vcopy_probe)
 
 .control
@@ -68,6 +68,7 @@ set num_threads=1
 set itr_m40 = -1e31
 set ready_ns_m40 = -1e31
 set bias_up_ns_m40 = -1e31
+set bias_low_pct_m40 = -1e31
 set it_ua_m40 = -1e31
 set wake_ua_m40 = -1e31
 set ibias_ua_m40 = -1e31
@@ -76,6 +77,7 @@ set ladder_ua_m40 = -1e31
 set itr_27 = -1e31
 set ready_ns_27 = -1e31
 set bias_up_ns_27 = -1e31
+set bias_low_pct_27 = -1e31
 set it_ua_27 = -1e31
 set wake_ua_27 = -1e31
 set ibias_ua_27 = -1e31
@@ -84,6 +86,7 @@ set ladder_ua_27 = -1e31
 set itr_125 = -1e31
 set ready_ns_125 = -1e31
 set bias_up_ns_125 = -1e31
+set bias_low_pct_125 = -1e31
 set it_ua_125 = -1e31
 set wake_ua_125 = -1e31
 set ibias_ua_125 = -1e31
@@ -94,15 +97,73 @@ set ladder_ua_125 = -1e31
 let it_min = 0.8e-6
 let it_max = 1.4e-6
 
+* supply level for the enable edges
+op
+let supply = v(vin_src)
+set supply = "$&supply"
+
 foreach temperature -40 125 27
   if $temperature < 0
     set tag = m40
   else
     set tag = $temperature
   end
-  echo "bias: transient at $temperature C"
   option temp=$temperature
-  tran 0.2n 3u
+
+  * Start the bias on each enable edge, the 1 ns edge last. Its run also gives
+  * the settled figures, taken 1.4 to 1.5 us after EN.
+  set edge_up = -1e31
+  set edge_low = 1e31
+  set edge_ok = 1
+  foreach edge 0.3n 0.5n 1n
+    echo "bias: transient at $temperature C, enable edge $edge"
+    let edge_end = 20n + $edge
+    alter @ven[pwl] = [ 0 0 20n 0 $&edge_end $supply ]
+    tran 0.1n 1.6u
+
+    * the reference is the ladder's source current, which sets the thresholds
+    let reference = i(vladder)
+    let reference_final = -1e31
+    let reference_up = -1e31
+    let reference_after = -1e31
+    let reference_low = -1e31
+    let reference_level = 1e31
+    let en_edge = -1e31
+    meas tran en_edge when v(en)=0.9 rise=1
+    meas tran reference_final avg reference from=1.42u to=1.52u
+    if reference_final > 0 & en_edge > 0
+      let reference_level = 0.9 * reference_final
+      meas tran reference_up when reference=$&reference_level rise=last from=20n to=1.52u
+      if reference_up > 0
+        meas tran reference_after min reference from=$&reference_up to=1.52u
+      end
+      let low_from = en_edge + 150n
+      let low_to = en_edge + 700n
+      meas tran reference_low min reference from=$&low_from to=$&low_to
+    end
+
+    * held from its last rise through 90%, or not timed at all
+    let up_ns = -1e31
+    if reference_up > 0 & reference_after >= 0.999 * reference_level
+      let up_ns = (reference_up - en_edge) * 1e9
+      if up_ns > $edge_up
+        set edge_up = "$&up_ns"
+      end
+    else
+      set edge_ok = 0
+    end
+    if reference_low > -1e30
+      let low_pct = 100 * reference_low / reference_final
+      if low_pct < $edge_low
+        set edge_low = "$&low_pct"
+      end
+      if reference_up > 0
+        echo "bias: edge $edge at $temperature C: 90% held from $&up_ns ns, lowest $&low_pct % from 150 to 700 ns"
+      end
+    else
+      set edge_ok = 0
+    end
+  end
 
   * preset every result, since a failed meas keeps its old value
   let segment = -1e31
@@ -114,20 +175,19 @@ foreach temperature -40 125 27
   let wake_final = -1e31
   let ibias = -1e31
   let ladder_draw = -1e31
-  let it_at = -1e31
   let step = v(lo) - v(xladder.mid)
-  meas tran segment avg step from=2.8u to=3u
-  meas tran mid avg v(xladder.mid) from=2.8u to=3u
-  meas tran vout_held avg v(vout) from=2.8u to=3u
+  meas tran segment avg step from=1.42u to=1.52u
+  meas tran mid avg v(xladder.mid) from=1.42u to=1.52u
+  meas tran vout_held avg v(vout) from=1.42u to=1.52u
   meas tran en_at when v(en)=0.9 rise=1
   meas tran ready_at when v(ready)=0.9 rise=1
   let it = -i(vprobe)
-  meas tran it_final avg it from=2.8u to=3u
+  meas tran it_final avg it from=1.42u to=1.52u
   let wake_current = i(vwake)
-  meas tran wake_final avg wake_current from=2.8u to=3u
-  let supply = i(vvin) + i(vladder) + i(vwake)
-  meas tran ibias avg supply from=2.8u to=3u
-  meas tran ladder_draw avg i(vladder) from=2.8u to=3u
+  meas tran wake_final avg wake_current from=1.42u to=1.52u
+  let supply_current = i(vvin) + i(vladder) + i(vwake)
+  meas tran ibias avg supply_current from=1.42u to=1.52u
+  meas tran ladder_draw avg i(vladder) from=1.42u to=1.52u
 
   * IT times R in the string
   if segment > 0
@@ -155,11 +215,9 @@ foreach temperature -40 125 27
       let ready_ns = (ready_at - en_at) * 1e9
       set ready_ns_$tag = "$&ready_ns"
     end
-    let it_target = 0.9 * it_final
-    meas tran it_at when it=$&it_target rise=1
-    if en_at > 0 & it_at > en_at
-      let bias_up_ns = (it_at - en_at) * 1e9
-      set bias_up_ns_$tag = "$&bias_up_ns"
+    if $edge_ok = 1
+      set bias_up_ns_$tag = $edge_up
+      set bias_low_pct_$tag = $edge_low
     end
   end
   set tran_plot = $curplot
@@ -221,6 +279,7 @@ if $ready_ns_m40 > -1e30
 end
 if $bias_up_ns_m40 > -1e30
   echo "bias_up_ns_m40 = $bias_up_ns_m40"
+  echo "bias_low_pct_m40 = $bias_low_pct_m40"
 end
 if $it_ua_m40 > -1e30
   echo "it_ua_m40 = $it_ua_m40"
@@ -242,6 +301,7 @@ if $ready_ns_27 > -1e30
 end
 if $bias_up_ns_27 > -1e30
   echo "bias_up_ns_27 = $bias_up_ns_27"
+  echo "bias_low_pct_27 = $bias_low_pct_27"
 end
 if $it_ua_27 > -1e30
   echo "it_ua_27 = $it_ua_27"
@@ -263,6 +323,7 @@ if $ready_ns_125 > -1e30
 end
 if $bias_up_ns_125 > -1e30
   echo "bias_up_ns_125 = $bias_up_ns_125"
+  echo "bias_low_pct_125 = $bias_low_pct_125"
 end
 if $it_ua_125 > -1e30
   echo "it_ua_125 = $it_ua_125"
@@ -296,6 +357,11 @@ if $bias_up_ns_m40 > -1e30 & $bias_up_ns_27 > -1e30 & $bias_up_ns_125 > -1e30
   let worst[2] = $bias_up_ns_125
   let bias_up_ns = vecmax(worst)
   echo "bias_up_ns = $&bias_up_ns"
+  let worst[0] = $bias_low_pct_m40
+  let worst[1] = $bias_low_pct_27
+  let worst[2] = $bias_low_pct_125
+  let bias_low_pct = vecmin(worst)
+  echo "bias_low_pct = $&bias_low_pct"
 end
 if $ibias_ua_m40 > -1e30 & $ibias_ua_27 > -1e30 & $ibias_ua_125 > -1e30
   let worst = vector(3)
@@ -321,11 +387,11 @@ if segment > 0 & mid > 0 & vout_held > 0
   let lo_at = -1e31
   let dr_at = -1e31
   let up_shift = v(up) - v(xladder.mid)
-  meas tran up_at avg up_shift from=2.8u to=3u
+  meas tran up_at avg up_shift from=1.42u to=1.52u
   let lo_shift = v(lo) - v(xladder.mid)
-  meas tran lo_at avg lo_shift from=2.8u to=3u
+  meas tran lo_at avg lo_shift from=1.42u to=1.52u
   let dr_shift = v(dr) - v(xladder.mid)
-  meas tran dr_at avg dr_shift from=2.8u to=3u
+  meas tran dr_at avg dr_shift from=1.42u to=1.52u
   if up_at > -1e30
     let up_mv = 1000 * (0.7 - up_at) / ratio - 1400
     echo "up_mv = $&up_mv"

@@ -38,6 +38,8 @@ save v(vout) i(vprobe)
 stop after 5000
 tran 1n 2.5u 0 5n
 let reached = time[length(time) - 1]
+let reached_us = reached*1e6
+echo "wakeup: run reached $&reached_us us"
 
 * Mark every measure as missing until it succeeds
 let peak = -1e99
@@ -46,6 +48,7 @@ let settle_up = 0
 let settle_down = 0
 let settled = 0
 let bias_up = -1e99
+let bias_level = 0
 
 * Measure the peak and the last entry into the 3% band
 if reached > 2.499e-6
@@ -62,16 +65,25 @@ if reached > 2.499e-6
   end
 end
 
-* Measure the bias current start-up once the run has passed 0.8 us
-if reached > 0.799e-6
-  meas tran bias_final avg i(vprobe) from=0.6u to=0.8u
+* Time the bias from EN until it reaches 90% of its final current and stays
+* there. The final current is its mean 0.9 to 1 us after EN, the latest
+* window that every corner reaches within the point limit.
+let bias_after = -1e99
+if reached > 1.019e-6
+  meas tran bias_final avg i(vprobe) from=0.92u to=1.02u
   * Time the start-up only for a current inside its design range at every corner
   if bias_final > 0.9e-6
     if bias_final < 1.7e-6
       let bias_level = 0.9*bias_final
-      meas tran bias_up when i(vprobe)=$&bias_level rise=1
+      meas tran bias_up when i(vprobe)=$&bias_level rise=last from=20n to=1.02u
+      if bias_up > 0
+        meas tran bias_after min i(vprobe) from=$&bias_up to=1.02u
+      end
     end
   end
+end
+if bias_after < 0.999*bias_level
+  let bias_up = -1e99
 end
 
 * Print figures
