@@ -66,18 +66,18 @@ if reached > 2.499e-6
 end
 
 * Time the bias from EN until it reaches 90% of its final current and stays
-* there. The final current is its mean 0.9 to 1 us after EN, the latest
-* window that every corner reaches within the point limit.
+* there. The final current is its mean 0.7 to 0.8 us after EN, a window
+* that every corner reaches within the point limit.
 let bias_after = -1e99
-if reached > 1.019e-6
-  meas tran bias_final avg i(vprobe) from=0.92u to=1.02u
+if reached > 0.819e-6
+  meas tran bias_final avg i(vprobe) from=0.72u to=0.82u
   * Time the start-up only for a current inside its design range at every corner
   if bias_final > 0.9e-6
     if bias_final < 1.7e-6
       let bias_level = 0.9*bias_final
-      meas tran bias_up when i(vprobe)=$&bias_level rise=last from=20n to=1.02u
+      meas tran bias_up when i(vprobe)=$&bias_level rise=last from=20n to=0.82u
       if bias_up > 0
-        meas tran bias_after min i(vprobe) from=$&bias_up to=1.02u
+        meas tran bias_after min i(vprobe) from=$&bias_up to=0.82u
       end
     end
   end
