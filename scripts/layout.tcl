@@ -908,7 +908,7 @@ if {[catch {
     draw_block azul_comparator {VIN VSS INP INN NB HI OUT} {OUT} [comparator_rows azul_comparator]
     draw_block azul_comparator_droop {VIN VSS INP INN NB OUT} {OUT} [comparator_rows azul_comparator_droop]
     draw_block azul_bias {VIN VSS EN NB PB READY} {READY} [bias_rows] {DRIVE KICK} \
-        {{below CKICK 6 EN KICK} {below CDRIVE 11 DRIVE VSS}}
+        {{below CKICK 6 EN KICK} {below CDRIVE 17 DRIVE VSS}}
     draw_block azul_ladder {VIN VSS VOUT NB PB UP LO DR} {} [ladder_rows] {MID} [ladder_caps]
 } message]} {
     puts stderr "layout: error: $message"

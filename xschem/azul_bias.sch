@@ -56,10 +56,10 @@ C {lab_pin.sym} 2520 30 0 1 {name=l21 lab=NCORE}
 C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=DRIVE}
 C {lab_pin.sym} 2520 0 0 1 {name=l23 lab=VSS}
 T {follower holds NCORE at the VGS of MN1} 2560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CDRIVE model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CDRIVE model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 270 0 1 {name=l27 lab=DRIVE}
 C {lab_pin.sym} 500 330 0 1 {name=l28 lab=VSS}
-T {dominant pole of the follower loop, kept well below gm7 over the NCORE load} 540 290 0 0 0.2 0.2 {}
+T {dominant pole of the follower loop. At 17 x 17 MN1 can no longer pull DRIVE below its operating level after the kick while R2 still drains NCORE. At ff, 1.98 V with passives high, 14 x 14 is the edge} 540 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP7 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,10 +1,12 @@
 # Planted fault: bias compensation on the wrong net
 
-The follower loop of the bias (MN1 driving DRIVE, the follower MN7 driving NCORE) is compensated by CDRIVE, an 11 by 11 um cap_mim_m3_1 on DRIVE, which sets the dominant pole (see the note on the bias follower loop). The planted fault `tests/faults/bias_compensation_on_ncore.patch` labels the capacitor's top plate NCORE instead of DRIVE. This is an easy slip in xschem, where the capacitor is joined by a net label and both nets sit on the follower MN7. The DC operating point does not change. DRIVE is left with only its device capacitance and NCORE carries CDRIVE, so the two poles move toward each other and the loop crosses over at 13 to 27 MHz instead of 2.1 to 3.8 MHz.
+The follower loop of the bias (MN1 driving DRIVE, the follower MN7 driving NCORE) is compensated by CDRIVE, a 17 by 17 um cap_mim_m3_1 on DRIVE, which sets the dominant pole (see the note on the bias follower loop). The planted fault `tests/faults/bias_compensation_on_ncore.patch` labels the capacitor's top plate NCORE instead of DRIVE. This is an easy slip in xschem, where the capacitor is joined by a net label and both nets sit on the follower MN7. The DC operating point does not change. DRIVE is left with only its device capacitance and NCORE carries CDRIVE, so the two poles move toward each other and the loop crosses over at 9.9 to 18.7 MHz instead of 0.9 to 1.6 MHz (bias testbench at tt, ss_hot and ff_cold, with the 17 by 17 um capacitor).
 
 The fault is listed in `signoff/azul_rail.toml` with `build = "make netlist"`, because the loop-opened copy `build/xschem/azul_bias_loop.spice` is generated from the bias netlist and must be rebuilt from the patched schematic. It is aimed at `bias_stability`, the bias bench's `loop_pm_deg` of at least 45 degrees.
 
 ## Effect on the bias bench
+
+The runs in this section were made while CDRIVE was 11 by 11 um. With 17 by 17 um, the fault gave `loop_pm_deg` of 29.7 degrees at ss_hot, 28.8 at tt and 28.5 at ff_cold, against 92.8 to 93.3 degrees clean at those corners (see the note on the bias reference sag after the start-up kick).
 
 The bias bench was run with `signoff sim signoff/azul_rail.toml bias` on a copy of the committed tree and on the same copy with the patch applied and `make netlist` rerun. The figures are the worst over -40, 27 and 125 C. A dash means that the bench printed no value.
 
