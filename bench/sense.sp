@@ -17,6 +17,11 @@ Rout vout_src vout 10
 * Meter the ladder's source current, which sets the thresholds
 Vladder vin vin_ladder 0
 
+* Skip true gmin stepping, which can end on a false operating point with NB
+* high while EN holds it low. The ladder then starts far from its DC level
+* and needs several microseconds to recover, which corrupts the edge search.
+.option gminsteps=20 srcsteps=20
+
 xbias vin 0 en nb pb ready azul_bias
 xladder vin_ladder 0 vout nb pb up lo dr azul_ladder
 xcmp_up vin 0 up vref nb hi above azul_comparator

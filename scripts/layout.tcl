@@ -660,7 +660,7 @@ proc comparator_rows {cell} {
 
     # Input pair, common centroid with end dummies, with its gates below so
     # that its drains share one channel with the mirror's
-    if {$window} {set pair {w 7.5 l 1}; set load {w 7.5 l 1}} else {set pair {w 15 l 2}; set load {w 7.5 l 2}}
+    if {$window} {set pair {w 15 l 1}; set load {w 3.75 l 1.5}} else {set pair {w 15 l 2}; set load {w 7.5 l 2}}
     set dummy [concat $pair nf 1 $unit]
     set half [concat $pair nf 2 $unit $sparse]
     set side [list tap p [dict get $pair w] VSS]

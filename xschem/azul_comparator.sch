@@ -12,7 +12,7 @@ C {ipin.sym} -600 -80 0 0 {name=p4 lab=INN}
 C {ipin.sym} -600 -40 0 0 {name=p5 lab=NB}
 C {ipin.sym} -600 0 0 0 {name=p6 lab=HI}
 C {opin.sym} -600 40 0 0 {name=p7 lab=OUT}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=1 W=30 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=1 W=60 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 170 0 1 {name=l1 lab=DIODE}
 C {lab_pin.sym} 20 230 0 1 {name=l2 lab=TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l3 lab=INP}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=VSS}
-T {30 um2 for 1.8 mV offset sigma} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=1 W=30 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {60 um2 for 1.0 mV offset sigma. Wide, not long, to stay in weak inversion} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=1 W=60 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 420 230 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} 380 200 0 0 {name=l7 lab=INN}
 C {lab_pin.sym} 420 200 0 1 {name=l8 lab=VSS}
 T {matches M1} 460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1 W=30 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1.5 W=15 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,8 +38,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=VIN}
 C {lab_pin.sym} 20 30 0 1 {name=l10 lab=DIODE}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=DIODE}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=VIN}
-T {lvt keeps DIODE above TAIL at 1.62 V, ss, -40 C} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=1 W=30 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt keeps DIODE above TAIL at 1.62 V, ss, -40 C. W/L = 10 holds its gm to 0.32 to 0.41 of the pair's, which cuts its share of the offset. The small area keeps the DIODE pole fast} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=1.5 W=15 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
