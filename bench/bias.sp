@@ -17,8 +17,8 @@ Xbias vin 0 en nb pb ready azul_bias
 Xladder vin_ladder 0 vout nb pb up lo dr azul_ladder
 
 * comparator gates on the taps and tails on NB
-XMgate_up 0 up 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.22 pd=31.74 ps=38.1
-XMgate_lo 0 lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.22 pd=31.74 ps=38.1
+XMgate_up 0 up 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMgate_lo 0 lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMgate_dr1 0 dr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.22 pd=31.74 ps=38.1
 XMgate_dr2 0 dr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.22 pd=31.74 ps=38.1
 XMgate_dr3 0 dr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.22 pd=31.74 ps=38.1
@@ -45,8 +45,8 @@ Vcopy_en copy_en_src 0 {vdd}
 Rcopy_en copy_en_src copy_en 1k
 Xcopy copy_vin 0 copy_en copy_nb copy_pb copy_ready copy_drive copy_gate azul_bias_loop
 Xcopy_ladder copy_vin 0 vout copy_nb copy_pb copy_up copy_lo copy_dr azul_ladder
-XMcopy_up 0 copy_up 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.22 pd=31.74 ps=38.1
-XMcopy_lo 0 copy_lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.22 pd=31.74 ps=38.1
+XMcopy_up 0 copy_up 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMcopy_lo 0 copy_lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMcopy_dr 0 copy_dr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=20.88 pd=126.96 ps=152.4
 XMcopy_tails 0 copy_nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=100 nf=20 ad=7.25 as=8.7 pd=60.3 ps=72.4
 Vcopy_probe copy_probe 0 0.3

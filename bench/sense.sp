@@ -83,7 +83,9 @@ if t_dr > 0
   meas tran est_dr find v(vout) at=t_dr
 end
 
-* Time the slow windows: three edges in the high range, then two in the low
+* Time the slow windows: three edges in the high range, then two in the low.
+* The low-range windows reach further, since the edges were located in the
+* high range.
 if est_up > 0 & est_lo > 0 & est_dr > 0
   let a1 = est_up - 6m
   let a2 = est_up + 1m
@@ -92,9 +94,9 @@ if est_up > 0 & est_lo > 0 & est_dr > 0
   let c1 = est_dr + 6m
   let c2 = est_dr - 1m
   let d1 = est_up - 8m
-  let d2 = est_up + 2m
+  let d2 = est_up + 6m
   let e1 = est_lo + 8m
-  let e2 = est_lo - 2m
+  let e2 = est_lo - 6m
   let t1 = 1u
   let t2 = t1 + (a2 - a1)/$rate
   let t3 = t2 + 0.5u
