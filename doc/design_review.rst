@@ -435,8 +435,14 @@ Findings on the released circuits
      - Finding and fix
      - Covering run
    * - Step on an unsettled output
-     - ``load_step`` steps 1.5 µs after EN, before the wake-up may have settled, so ``undershoot_mv`` moves with the time step. Not mended; the results and the pending row say so.
-     - ``load_step`` at tt with a 0.5 ns maximum step: 213.7 mV.
+     - ``load_step`` steps 1.5 µs after EN, maybe before the wake-up settles, so ``undershoot_mv`` moves with the time step. Stated in the results and pending list.
+     - ``load_step``, tt, 0.5 ns step: 213.7 mV.
+   * - Window gap read on a ramp
+     - A fast one-range ramp read the window wide and hid 8.5 mV. Edges now come from slow ramps in both ranges. Pair W=60, mirror in strong inversion.
+     - ``sense``, extracted: 22.1 mV or more.
+   * - Bias sag after the kick
+     - At ff and -40 C, DRIVE fell too far after the kick, and the reference sagged for 900 ns. CDRIVE is now 17 x 17 µm.
+     - ``bias``, all corners, extracted: 117 ns at most.
 
 Results
 -------

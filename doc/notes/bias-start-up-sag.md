@@ -16,6 +16,10 @@ On the drawn bias and ladder as landed (commit f69b935), the reference at ff_col
 | ss_cold_rc_low | 70.9 | 100.6 |
 | ff_hot_low_vdd | 28.1 | 102.1 |
 
+## Why the benches passed
+
+`wakeup` and the bias testbench took the first rising crossing of 90%, which falls inside the kick, before the sag, and they drove EN with a 1 ns edge through 1 kohm, with which ff_cold at -40 C did not sag. Both now time the reference until it last rises through 90% of its final value, and print no time if it falls below that level again. The bias testbench runs EN edges of 0.3, 0.5 and 1 ns through 500 ohm at a 0.1 ns maximum step and takes the final value 1.4 to 1.5 us after EN. `wakeup` takes it 0.7 to 0.8 us after EN, because its run stops at a fixed count of time points and at tt reached only 0.99 us.
+
 ## Cause
 
 The traces below come from a scratch deck that holds the bias testbench's circuit (bias, ladder, gate and tail loads, 500 ohm EN source) with the extracted netlist of the run above, one temperature and one EN edge at a time, with a 0.1 ns maximum step. This one is ff_cold, -40 C, with a 0.5 ns edge. The reference is given as a percentage of its value 1.42 to 1.52 us after EN.

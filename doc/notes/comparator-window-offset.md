@@ -20,6 +20,10 @@ A 5 mV source in series with one gate of both window comparators gave these shif
 
 The 30 samples of the landed circuit at tt (extracted) were then rerun with the mismatch of one group of devices removed. Removing the pair's mismatch moved the low-range gap by 4.10 mV rms over the samples, the mirror's by 4.02 mV and the second-stage pair's (M8, M9) by 0.66 mV. Sample 16 rose from 9.55 to 17.91 mV without the pair's mismatch and to 21.10 mV without the mirror's. With no lvt mismatch at all the gap's sigma was about 2.0 mV, which is what the ladder, the bias and the tails leave.
 
+## Why the sense bench passed
+
+The sense bench used to ramp VOUT at 37.5 mV/us with SEL_HI held high. The comparators lag a ramp, so each edge was read late and the gap wide, and the low range, where each window tail carries half its current, was never measured. On the first cut the 30-sample run then printed a smallest gap of 14.4 mV at ss_cold (sign-off run), while the new bench puts that sample's edges 9.69 mV apart in the high range and 8.47 mV in the low range (sample 16, `signoff sim` of the sense bench over 30 samples, extracted). The bench now locates each edge on a fast triangle and takes it on a 0.5 mV/us ramp from a few millivolts before it, in both ranges, and prints the smaller gap. Halving that ramp moved the nominal gap by 0.03 to 0.17 mV at the four corners (scratch copies of the deck, extracted core). A DC sweep was tried first and dropped, because under the sign-off's ngspice settings nearly every point of it needed gmin stepping, about 0.2 s a point.
+
 ## Fix
 
 Both halves of the first stage had to improve, because the same 30 samples without the mirror's mismatch still had a gap sigma of 5.2 mV. The pair is wider rather than longer. At L = 2 it leaves weak inversion, loses 16% of its gm and raises the mirror's relative share. The mirror gets a lower W/L rather than a larger area, because its gate area sets the DIODE pole, and a lower gm at the same area costs less delay than a larger area at the same gm.

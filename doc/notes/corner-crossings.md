@@ -64,3 +64,19 @@ With the bias and ladder drawn, the nominal window at ff with high passives is a
 ## Not run
 
 The whole-regulator benches were not run at the crossings. The crossing of ss, 1.62 V and 125 C with low passives was not run.
+
+## Rerun with the edges on slow ramps
+
+`make crossings` was run again with the sense bench taking each edge on a 0.5 mV/us ramp in both ranges, the window pair at W = 60 with its mirror in strong inversion, and CDRIVE at 17 x 17 um, everything in the sense core extracted. The window figures above came from the old 37.5 mV/us triangle and read each edge late. The bias bench now times the reference until it holds 90% of its final value on EN edges of 0.3 to 1 ns.
+
+| Block | Crossing | Figures | Budget |
+|---|---|---|---|
+| Bias | ss_cold_rc_low | 90% held from 46.0 ns, READY 113 ns, IT·R spread 3.57%, `loop_pm_deg` 93.5, `ibias_ua` 4.95 | current missed (4.95 against 4 uA), the rest met |
+| Bias | ff_hot_low_vdd | 90% held from 28.7 ns, READY 88 ns, IT·R spread 3.07%, `ibias_ua` 3.49 | met |
+| Bias | ff_cold_rc_high | 90% held from 14.7 ns, READY 60 ns, IT·R spread 2.40%, `ibias_ua` 3.71 | met |
+| Comparators | all three | window path 15.0 to 25.5 ns (slowest the low-range fall at ff_hot_low_vdd), droop path up to 8.44 ns | window and droop delay missed |
+| Sense core | ss_cold_rc_low | nominal `gap_mv` 28.5, `droop_gap_mv` 28.4. Samples: `gap_mv` 25.0 to 34.7, `droop_gap_mv` 20.0 to 31.9 | met |
+| Sense core | ff_hot_low_vdd | nominal `gap_mv` 22.95 (high range; 26.8 low), `droop_gap_mv` 29.7. Samples: `gap_mv` 21.1 to 29.2, `droop_gap_mv` 22.1 to 33.2 | nominal window missed (22.95 against 27 to 33 mV), gap and droop spacing met |
+| Sense core | ff_cold_rc_high | nominal `gap_mv` 29.2, `droop_gap_mv` 29.5. Samples: `gap_mv` 25.4 to 35.9, `droop_gap_mv` 20.8 to 33.4 | met |
+
+The narrow window at ff, 1.62 V, 125 C was narrow before the comparator change as well (24.65 mV with the new bench, the note on the window comparator offset), and the output capacitor misses its budget as in the table above.
