@@ -169,7 +169,7 @@ CLK stopped
 Simulation time
 ---------------
 
-Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the latest ``.ci/run``, one ngspice thread each, sense core extracted, 319-cell controller, with the first above tick after a short climb waiting four cycles. Each whole-regulator deck stops at a fixed count of time points (14,000 for ``function``, 8,000 for ``load_step``, 4,000 for ``light`` and 5,000 for ``wakeup``), and the counts that ``rusage`` prints run past those limits, because ``stop after`` counts differently. Every whole-regulator bench is over the 8 CPU-minute budget at its slowest corner. The ``sense`` samples took 12.1 to 16.4 s of analysis each on average at the four corners, over 15 s at ff_cold, against 3.1 s in the run before; they ran at the end, beside the wake-up runs and the fault run, and the cause of the difference is not traced.
+Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the latest ``.ci/run``, one ngspice thread each, sense core extracted with the 60 µm² window pair and the 17 × 17 µm CDRIVE, 319-cell controller. Each whole-regulator deck stops at a fixed count of time points (14,000 for ``function``, 8,000 for ``load_step``, 4,000 for ``light`` and 5,000 for ``wakeup``), and the counts that ``rusage`` prints run past those limits, because ``stop after`` counts differently. Every whole-regulator bench is over the 8 CPU-minute budget at its slowest corner. The ``sense`` samples took 4.9 to 8.2 s of analysis each on average at the four corners and 11.8 s at most, within 15 s.
 
 .. list-table::
    :header-rows: 1
@@ -180,27 +180,27 @@ Analysis time printed by ngspice (``rusage time``) in the ``signoff run`` of the
      - ss_cold
      - ff_cold
    * - ``function``
-     - 1623 s, 11,022 points
-     - 1684 s, 11,389
-     - 2422 s, 14,312
-     - 3356 s, 14,284
+     - 1086 s, 12,465 points
+     - 742 s, 8,688
+     - 1302 s, 13,029
+     - 1971 s, 13,796
    * - ``load_step``
-     - 1706 s, stopped
-     - 1556 s, stopped
-     - 1920 s, stopped
-     - 2652 s, stopped
+     - 1008 s, stopped
+     - 922 s, stopped
+     - 1146 s, stopped
+     - 1643 s, stopped
    * - ``light``
-     - 871 s, stopped
-     - 772 s, stopped
-     - 968 s, stopped
-     - 1322 s, stopped
+     - 458 s, stopped
+     - 486 s, stopped
+     - 556 s, stopped
+     - 777 s, stopped
    * - ``wakeup``
-     - 1232 s, stopped
-     - 1177 s, stopped
-     - 1354 s, stopped
-     - 1589 s, stopped
+     - 705 s, stopped
+     - 673 s, stopped
+     - 764 s, stopped
+     - 949 s, stopped
 
-The whole ``.ci/run`` (install, build, own tests and ``signoff run`` of both configurations, six simulations at once on an eight-core machine, nothing else running) took 89 minutes of wall time and 498 CPU-minutes from a clean clone, against the 60-minute aim and about 150 CPU-minutes. The run before, with ``function`` limited to 11,000 points and the law before the change of the first above tick, took 47 minutes and 258 CPU-minutes; ``function`` then took 740 to 1780 s and the other benches 453 to 1484 s. Every bench took longer a point in this run, ``function`` at ff_cold 3356 s for 14,284 points against 1780 s for 9,973, and that is not traced either; the same ``function`` runs by ``signoff sim`` one at a time beside four to six other simulations took 1344 to 2974 s.
+The whole ``.ci/run`` (install, build, own tests and ``signoff run`` of both configurations, six simulations at once on an eight-core machine, nothing else running) took 53.5 minutes of wall time and 298 CPU-minutes (user and system time from ``/usr/bin/time``) from a clean clone, against the 60-minute aim and about 150 CPU-minutes. Within it, the spec rows of ``azul_rail`` took 2,959 s of wall time, and its ngspice runs printed 15,913 s (265 CPU-minutes) of analysis. The release before took 89 minutes and 498 CPU-minutes, and every whole-regulator bench took longer there (``function`` at ff_cold 3356 s for 14,284 points against 1971 s for 13,796). That difference is not traced.
 
 The first circuit took 916 s (``function``) and 443 s (``wakeup``) at tt in its sign-off run. The note on whole-regulator CPU time in ``doc/notes`` records what was tried and where the time points go.
 
@@ -436,7 +436,7 @@ Findings on the released circuits
      - Covering run
    * - Step on an unsettled output
      - ``load_step`` steps 1.5 µs after EN, maybe before the wake-up settles, so ``undershoot_mv`` moves with the time step. Stated in the results and pending list.
-     - ``load_step``, tt, 0.5 ns step: 213.7 mV.
+     - ``load_step``, tt, 0.5 ns step, no point limit: 202.9 mV.
    * - Window gap read on a ramp
      - A fast one-range ramp read the window wide and hid 8.5 mV. Edges now come from slow ramps in both ranges. Pair W=60, mirror in strong inversion.
      - ``sense``, extracted: 22.1 mV or more.
@@ -447,7 +447,7 @@ Findings on the released circuits
 Results
 -------
 
-This release has the whole sense core drawn and simulated extracted, the 319-cell controller with the first above tick after a climb of one or two units waiting four CLK cycles, and benches that stop at a fixed count of time points and start from rest. The figures below come from one ``.ci/run`` on a clean clone of it. "Stopped" means that the run reached its point limit before the window of that figure.
+This release has the whole sense core drawn and simulated extracted, with the 60 µm² window pair and the 17 × 17 µm CDRIVE, the 319-cell controller with the first above tick after a climb of one or two units waiting four CLK cycles, and benches that stop at a fixed count of time points and start from rest. The figures below come from one ``.ci/run`` on a clean clone of it. "Stopped" means that the run reached its point limit before the window of that figure.
 
 .. list-table::
    :header-rows: 1
@@ -458,14 +458,14 @@ This release has the whole sense core drawn and simulated extracted, the 319-cel
      - ss_cold
      - ff_cold
    * - ``function``
-     - 1.397 V, 35.1 mV ripple
-     - 1.392 V, 128 mV
-     - 1.398 V, 80.0 mV
-     - 1.403 V, 64.4 mV
+     - 1.413 V, 48.2 mV ripple
+     - 1.393 V, 30.3 mV
+     - 1.381 V, 42.3 mV
+     - 1.401 V, 65.6 mV
    * - ``load_step`` undershoot
-     - 124 mV
-     - 180 mV
      - stopped before 2 µs
+     - 181 mV
+     - 72.7 mV
      - stopped before 2 µs
    * - ``load_step`` levels and settling
      - stopped before 3 µs
@@ -478,28 +478,33 @@ This release has the whole sense core drawn and simulated extracted, the 319-cel
      - stopped before 7 µs
      - stopped before 7 µs
    * - ``wakeup`` bias start-up
-     - 17.3 ns
-     - 26.4 ns
-     - 32.5 ns
-     - 12.5 ns
+     - 17.5 ns
+     - 27.0 ns
+     - 32.8 ns
+     - 12.4 ns
    * - ``wakeup`` settling and peak
      - stopped before 2.5 µs
      - stopped before 2.5 µs
      - stopped before 2.5 µs
      - stopped before 2.5 µs
+   * - ``bias`` start-up, 90 % held, 0.3 to 1 ns EN edges, -40 to 125 C
+     - 19.3 to 21.7 ns
+     - 31.5 to 44.2 ns
+     - 29.9 to 36.5 ns
+     - 13.0 to 16.0 ns
    * - ``bias`` loop phase margin
-     - 94.5 degrees
-     - 95.0
-     - 94.1
-     - 95.2
+     - 92.8 degrees
+     - 93.2
+     - 92.6
+     - 93.3
    * - ``sense`` (30 samples, extracted)
-     - smallest gap 17.0 mV
-     - 18.3 mV
-     - 14.4 mV
-     - 15.7 mV
+     - smallest gap 23.1 mV
+     - 24.4 mV
+     - 23.1 mV
+     - 22.1 mV
 
-``function`` now meets its row at every corner, and the ripple misses at ss_hot, ss_cold and ff_cold. The dip under LO after a below event is 1.0 mV at tt, 34.3 mV at ss_hot, 9.9 mV at ss_cold and 1.2 mV at ff_cold. The note on the limit cycle at tt compares these runs with the release before, and the note on the load sweep at ff_cold shows the code moving between 5 and 7 there. ``azul_sense`` ended ``SIGNOFF PASS`` and ``azul_rail`` ``SIGNOFF OPEN``.
+``function`` meets its row at every corner, and the ripple misses at ff_cold only. The dip under LO after a below event is 0.2 mV at tt, 22.5 mV at ss_cold and 1.8 mV at ff_cold, and ``function`` printed no dip at ss_hot. The note on the load sweep at ff_cold shows the code moving between 5 and 7 there. ``azul_sense`` ended ``SIGNOFF PASS`` and ``azul_rail`` ``SIGNOFF OPEN``.
 
-Before this release the wake-up at tt was traced on a 2.5 µs run (the note on the output resting under the window). After the droop climb the output hunted between the droop edge and the top of the window until about 1 µs, and from 1.65 µs the capture and commit flops were out of phase, so every above tick ran the pulse without committing a step and the output climbed to 1.48 V. The flops are mended in this release. A traced wake-up of this release to 1.6 µs at tt and 1 µs at ff_cold peaked at 1.541 and 1.554 V (the note on the wake-up overshoot); the whole 2.5 µs bench still stops at its point limit.
+Two releases ago the wake-up at tt was traced on a 2.5 µs run (the note on the output resting under the window). After the droop climb the output hunted between the droop edge and the top of the window until about 1 µs, and from 1.65 µs the capture and commit flops were out of phase, so every above tick ran the pulse without committing a step and the output climbed to 1.48 V. The flops were mended in the release before, and a traced wake-up of that release to 1.6 µs at tt and 1 µs at ff_cold peaked at 1.541 and 1.554 V (the note on the wake-up overshoot). The whole 2.5 µs bench still stops at its point limit.
 
-The drawn comparators take 11.0 to 13.9 ns on the window path and 7.3 to 9.8 ns on the droop path at tt, ff_cold and ss_hot, 34 to 47 % more than their schematics (``comparator`` bench). The drawn bias raised READY in 103, 174, 121 and 90 ns at tt, ss_hot, ss_cold and ff_cold. With its kick switch MN16 lengthened to L=1 it raises READY in 79, 122, 94 and 70 ns (bias bench, extracted), within the 150 ns budget.
+The drawn comparators take 11.6 to 17.6 ns on the window path in the high range, 16.6 to 21.1 ns in the low range and 7.3 to 9.8 ns on the droop path at the four corners (``comparator`` bench by ``signoff sim``, extracted), 26 to 42 % more than their schematics. In this run the drawn bias raised READY within 77, 111, 122 and 52 ns at tt, ss_hot, ss_cold and ff_cold (``bias`` bench, -40 to 125 C, extracted), within the 150 ns budget.

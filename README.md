@@ -21,22 +21,22 @@ Figures from one `.ci/run` on a clean clone of this release (the `signoff run` o
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| `function.vout_v` (function_tt, function) | 1.358 to 1.442 V | 1.397 V | 1.392 V | 1.398 V | 1.403 V |
-| `function.ripple_mv` (ripple) | at most 50 mV | 35.1 mV | 128 mV | 80.0 mV | 64.4 mV |
-| `load_step.undershoot_mv` (undershoot) | at most 200 mV | 124 mV | 180 mV | stopped before 2 µs | stopped before 2 µs |
+| `function.vout_v` (function_tt, function) | 1.358 to 1.442 V | 1.413 V | 1.393 V | 1.381 V | 1.401 V |
+| `function.ripple_mv` (ripple) | at most 50 mV | 48.2 mV | 30.3 mV | 42.3 mV | 65.6 mV |
+| `load_step.undershoot_mv` (undershoot) | at most 200 mV | stopped at 1.995 µs | 181 mV | 72.7 mV | stopped before 2 µs |
 | `load_step.error_pct` (regulation_high) | at most 3 % | stopped before 3 µs | stopped | stopped | stopped |
 | `light.error_pct`, `light.iq_ua` (regulation_low, quiescent) | at most 3 %, 110 µA | stopped before 7 µs | stopped | stopped | stopped |
 | `wakeup.settle_ns`, `wakeup.peak_v` (wakeup_time, wakeup_peak) | 1500 ns, 1.5 V | stopped before 2.5 µs | stopped | stopped | stopped |
-| `wakeup.bias_up_ns` (bias_startup) | at most 500 ns | 17.3 ns | 26.4 ns | 32.4 ns | 12.5 ns |
-| `bias.loop_pm_deg` (bias_stability) | at least 45 degrees | 94.5 | 95.0 | 94.1 | 95.2 |
-| `sense.gap_mv`, smallest of 30 samples (window_gap) | at least 10 mV | 17.0 mV | 18.3 mV | 14.4 mV | 15.7 mV |
+| `wakeup.bias_up_ns` (bias_startup) | at most 500 ns | 17.5 ns | 27.0 ns | 32.8 ns | 12.4 ns |
+| `bias.loop_pm_deg` (bias_stability) | at least 45 degrees | 92.8 | 93.2 | 92.6 | 93.3 |
+| `sense.gap_mv`, smallest of 30 samples (window_gap) | at least 10 mV | 23.1 mV | 24.4 mV | 23.1 mV | 22.1 mV |
 | `model.undershoot_error_pct` (model_agreement) | at most 20 % | no value: the model is not built | | | |
 
-The `load_step` figures come from a step that lands 1.5 µs after EN, where the output may not have settled from the wake-up, so they move with the time step. At tt, a run of the same deck with its maximum step cut from 5 ns to 0.5 ns and no point limit found the output at 1.474 V before the step and printed 213.7 mV, over the 200 mV limit by the deck's own measure.
+The `load_step` figures come from a step that lands 1.5 µs after EN, where the output may not have settled from the wake-up, so they move with the time step. At tt the run reached its point limit at 1.995 µs, 5 ns before the end of the undershoot window (the same deck rerun with the time reached printed). The same tt deck with no point limit found the output at 1.453 V before the step and printed 191.6 mV, and with its maximum step cut from 5 ns to 0.5 ns it found 1.464 V and printed 202.9 mV, over the 200 mV limit by the deck's own measure (both run on the sign-off deck of this release, drawn core extracted).
 
 `signoff run signoff/azul_sense.toml` ended `SIGNOFF PASS`: DRC, LVS and extraction of the four drawn cells, `sense_window` on the extracted core and the planted layout fault.
 
-The output regulates 2 mA inside the 3 % band at every corner. The ripple is within 50 mV only at tt. At ff_cold the code moves between 5 and 7 around a load of 5.6 units (the note on the load sweep at ff_cold), and at ss_hot and ss_cold the output falls a further 34.3 and 9.9 mV after `below` rises, and reached 1.341 V at ss_hot, under the droop edge. That ss_hot and ss_cold ripple was 23.1 and 34.2 mV before the first above tick after a climb of one or two units was made to wait four CLK cycles, and the difference is not traced. `load_step`, `light` and `wakeup` still stop at their point limits before the windows of most figures. Traced wake-ups with a 1 ns step peak at 1.541 V at tt and 1.554 V at ff_cold (the note on the wake-up overshoot), so the wake-up rows are not met either. The whole-regulator benches are far over their CPU budget (see the note on whole-regulator CPU time in `doc/notes`).
+The output regulates 2 mA inside the 3 % band at every corner. The ripple is within 50 mV at tt, ss_hot and ss_cold and misses at ff_cold, where the load sweep showed the code moving between 5 and 7 around a load of 5.6 units (the note on the load sweep at ff_cold). At ss_cold the mean sits at 1.381 V, under the nominal lower window edge, and the output reached 1.352 V, under the nominal droop edge. The ripple at ss_hot was 128 mV in the release before, whose circuits differ from these only in the sense core, and that difference is not traced. `load_step`, `light` and `wakeup` still stop at their point limits before the windows of most figures. Traced wake-ups of the release before, with a 1 ns step, peaked at 1.541 V at tt and 1.554 V at ff_cold (the note on the wake-up overshoot), so the wake-up rows are not met either. The whole-regulator benches are over their CPU budget (see the note on whole-regulator CPU time in `doc/notes`).
 
 ![VOUT, code and load of the main run at tt](doc/function_tt.png)
 

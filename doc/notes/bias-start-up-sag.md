@@ -135,6 +135,6 @@ Each was run with the scratch deck on an edited copy of the extracted netlist, t
 
 ## Open points
 
-- The reference overshoots more after the kick. The larger CDRIVE lengthens the kick and slows the core's approach from above, so MP3 puts more charge on NB and PB clips near ground while the ladder's NB sink follows. The difference between the string's source and sink then pulls MID below half of VOUT, which shifts every tap. In the scratch runs with a 1 ns edge, MID sat 16 mV low at 200 ns and 3.4 mV low at 1 us at ff_cold_rc_high, 27 C before the change, and 49 and 14 mV low after. At ss_hot, 125 C it went from 17 and 4.7 mV to 39 and 8.9 mV. In the regulator that moves the window up by twice these figures during the wake-up. The whole-regulator `wakeup` testbench was not run.
+- The reference overshoots more after the kick. The larger CDRIVE lengthens the kick and slows the core's approach from above, so MP3 puts more charge on NB and PB clips near ground while the ladder's NB sink follows. The difference between the string's source and sink then pulls MID below half of VOUT, which shifts every tap. In the scratch runs with a 1 ns edge, MID sat 16 mV low at 200 ns and 3.4 mV low at 1 us at ff_cold_rc_high, 27 C before the change, and 49 and 14 mV low after. At ss_hot, 125 C it went from 17 and 4.7 mV to 39 and 8.9 mV. In the regulator that moves the window up by twice these figures during the wake-up. In the sign-off run of this release `wakeup` timed the start-up at 12.4 to 32.8 ns at the four corners, and MID was not measured there.
 - READY at ss_cold is 122.5 ns, against 95.2 ns before and a budget of 150 ns.
 - During a 5 ns supply ramp with EN high, READY is high for about 20 ns before the core starts, and during a slow ramp it follows VIN while VIN is still under 1 V. The extraction as landed does the same. This was not changed.

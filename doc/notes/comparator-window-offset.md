@@ -82,7 +82,7 @@ The comparator bench (`signoff sim signoff/azul_rail.toml comparator`, extracted
 
 Every run kept two clean slow edges and no runts. The falling edge is the one that slowed, by 2.4 to 3.0 ns in the high range. The lower DIODE level takes Y's clamped low level down with it, so Y has further to travel to the trip of M17, and the wider pair adds to X.
 
-The pair's gate load on UP and LO doubles, from about 138 to 264 fF at tt. The ladder's CUP and CLO were sized at ten times the window gate, and CBOT at CTOP less the tap gate load, so fast edges at the taps now divide a little short and lag MID by about R4 times the gate load, near 2 ns instead of 1 ns. On a 0.9 mV/ns ramp of VOUT through the sense core (extracted, nominal, high range) `above` now follows the DC edge by 15.39 ns at tt and 13.11 ns at ff_cold (13.76 and 11.93 ns before), and `below` by 22.33 and 21.52 ns (19.38 and 18.30 ns before). The bias bench still loads each window tap with a W = 30 gate. Note that the steady-state ripple grows with this delay, and that the whole-regulator benches have not been rerun.
+The pair's gate load on UP and LO doubles, from about 138 to 264 fF at tt. The ladder's CUP and CLO were sized at ten times the window gate, and CBOT at CTOP less the tap gate load, so fast edges at the taps now divide a little short and lag MID by about R4 times the gate load, near 2 ns instead of 1 ns. On a 0.9 mV/ns ramp of VOUT through the sense core (extracted, nominal, high range) `above` now follows the DC edge by 15.39 ns at tt and 13.11 ns at ff_cold (13.76 and 11.93 ns before), and `below` by 22.33 and 21.52 ns (19.38 and 18.30 ns before). The bias bench still loads each window tap with a W = 30 gate. Note that the steady-state ripple grows with this delay. In the sign-off run of this release (`.ci/run`, drawn core extracted) `function` printed 48.2, 30.3, 42.3 and 65.6 mV of ripple at tt, ss_hot, ss_cold and ff_cold, against 35.1, 128, 80.0 and 64.4 mV in the release before, with the bias change in as well, so that run does not separate the two.
 
 At ss, 1.62 V, -40 C with HI high and the inputs at 0.7 V (schematic operating point) DIODE sits at 0.727 V (0.832 V before) and TAIL at 0.129 V (0.106 V), so the pair keeps 0.6 V across it. The second stage loses headroom. Its tail node T2 falls from 0.118 to 0.047 V, and M8 carries 2.34 uA instead of 3.38 uA of its 4 uA. The low range keeps T2 at 0.121 V.
 
