@@ -438,11 +438,11 @@ Findings on the released circuits
      - ``load_step`` steps 1.5 µs after EN, maybe before the wake-up settles, so ``undershoot_mv`` moves with the time step. Stated in the results and pending list.
      - ``load_step``, tt, 0.5 ns step, no point limit: 202.9 mV.
    * - Window gap read on a ramp
-     - A fast one-range ramp read the window wide and hid 8.5 mV. Edges now come from slow ramps in both ranges. Pair W=60, mirror in strong inversion.
+     - A fast one-range ramp read the window wide and hid an 8.5 mV gap. Edges now come from slow ramps in both ranges. Pair W=60, mirror in strong inversion.
      - ``sense``, extracted: 22.1 mV or more.
    * - Bias sag after the kick
      - At ff and -40 C, DRIVE fell too far after the kick, and the reference sagged for 900 ns. CDRIVE is now 17 x 17 µm.
-     - ``bias``, all corners, extracted: 117 ns at most.
+     - ``bias`` at the four corners and three crossings, extracted: 46 ns at most.
 
 Results
 -------
